@@ -1,0 +1,92 @@
+Design review
+=============
+
+An independent review of the TEWA plan found the faults below by working through concrete cases with real numbers. Every fault has a fix, and the last column names the test or run that covers it, or the row of ``signoff/pending`` that stands for it until that test exists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 30 19
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Coverage
+   * - R1
+     - The retention bench held every input low. With U at 0 V, Mx has no source and Y cannot rise, and neighbour inputs held at 0 V break the loop through the neighbours. At tt 125 C a cell with a 4 um Mpre, a 1 um Mdis and 0.15 um elsewhere lasts the whole 1 ms window in that state, but it fires after 0.91 us once U is high and its neighbour inputs follow its own Y.
+     - High
+     - Each cell is held in evaluation with U high, M low, the enables on and every neighbour input tied to the cell's Y. A false trigger is x below VDD/2 or Y above VDD/2.
+     - The retention bench (``tewa:spec:retention_acla_dyn_x1`` and the other retention rows, pending). A unit test that a cell with its neighbour inputs at 0 V is not picked as the worst state is written with the bench and is pending with it.
+   * - R2
+     - At 125 C the ratio of pmos to nmos off current is 0.75 at tt, 1.28 at ss and 1.24 at ff, but 8.8 at sf and 0.094 at fs. A cell balanced at ff fires on Y after about 2 us at sf and on x after about 0.5 us at fs.
+     - High
+     - Corners sf and fs are added at 1.2 V and 125 C, without Liberty, and retention is judged at all five corners.
+     - Corners sf and fs are in the specification's corner list now. The retention rows at those corners are pending.
+   * - R3
+     - Iterated as written, equation (1) never settles on a 1 x 3 object marked in the middle, which goes 010, 101, 010 and so on. It also lets a marker on a pixel with u = 0 seed its neighbours, which the cell cannot do.
+     - High
+     - The reference iterates ``y = u & (m | y | yN | yE | yW | yS)`` from y = 0 until no pixel changes. The term y stands for the state that the cell holds in x.
+     - Unit tests of the reference iteration on the 1 x 3 object and on a marker over u = 0 (``study:reference``, pending).
+   * - R4
+     - With ``Y = U & (M | YN | YE | YW | YS)`` as a plain continuous assignment, every region of u = 1 without a marker is a loop that starts unknown in Icarus and stays unknown. Images with a second object or a hole then disagree with the reference.
+     - High
+     - The Verilog model of acla_dyn_x1 keeps the precharge state of x, DIS appears in the Liberty function, and every Icarus run begins with a precharge.
+     - The logic check of ``signoff`` on acla_dyn_x1 judges the model against the function. The Icarus runs on the 20 images are pending (``study:icarus``).
+   * - R5
+     - Rows flipped about the x axis bring Y of one row and Y of the next onto the same fixed Metal2 track, so the extracted array fails LVS. Metal at a cell's side also breaks the LEF rule for row cells.
+     - High
+     - Array pins are on Metal1 and no metal reaches a side. Y, YN and YS sit at distinct x positions, symmetric about the cell centre, and alternate rows of a compact array are rotated by 180 degrees so that each link joins Y to YN or YS. The array generator or the router draws the links.
+     - The lef check of ``signoff`` on each cell judges the pin layer, the sides and the pin positions. LVS of the extracted acla_array8 against its generated schematic is pending (``array:acla_array8``).
+   * - R6
+     - A compact 16 x 16 macro would have to pass 768 U, M and Y nets across its edge, while Metal2 and Metal3 give about 448 tracks at an 11-site W_A. It would need 21 sites, which makes acla_dyn_x1 larger than the kit's static equivalent.
+     - High
+     - Each die pixel is a tile of one acla_dyn_x1 and its own kit scan flip-flops, placed on a regular grid and routed by OpenROAD. The compact arrays serve only the extracted simulations.
+     - DRC and LVS of the routed die tiles (``die:array16``, ``die:signoff``, pending).
+   * - R7
+     - A one-wide staircase feeds each cell from a single neighbour, so it reads gamma = 1 and p = 1 for any cell. From a centre marker the RC array gives 1.274 from centre to corner and 1.251 at radius 8, both outside 5 % of 1.333.
+     - Medium
+     - The RC array is read on flat fronts, which give 2.0 ns and 1.50 ns a step at the centre and gamma = 1.333. The cells are read on a three-wide staircase with gamma = T_C / (T_S - T_C), and a gamma outside 1 to 2 is an error.
+     - gamma_rc against an event model of the RC array, and unit tests of the p-norm at gamma 1, just under 2, 2 and outside the range (``tewa:spec:gamma_rc``, ``tewa:spec:gamma_cell``, pending).
+   * - R8
+     - If U is still high when DIS rises, a fired cell conducts from U through Mx and Mdis to VSS. The current is 63 uA at tt 27 C and 112 uA at ff -40 C for at least 50 ps, which is 3 fC to 6 fC against about 10 fC from equation (2).
+     - Medium
+     - U and M fall before DIS rises, and PRE_N falls only after DIS is high, with the reverse order at the end of precharge. prch_drv_x4 derives this order from one input, and the die gates U and M with the evaluation phase.
+     - The energy bench, which applies this order (``tewa:spec:energy_eq2``, pending), and a logic run of prch_drv_x4 that shows PRE_N falling after DIS rises (``library:prch_drv_x4``, pending).
+   * - R9
+     - A kit buffer on U adds about 5.7 fJ of internal energy and 3.3 fJ of input charge per edge, against about 19 fJ from equation (2). Capacitance taken at an operating point also undercounts Y by about 22 %.
+     - Medium
+     - U, M, DIS and PRE_N come from ideal sources, and each source's charge is reported. Each node capacitance is the extracted wiring plus the device charge over a full-swing ramp of that node, in a separate run.
+     - The energy bench with ideal sources and the ramp run (``tewa:spec:energy_eq2``, pending), and a hand calculation of one node's capacitance to compare with the ramp run.
+   * - R10
+     - Eight cells at three corners and 3 minutes each take 36 minutes on 2 cores. The 30 minutes of signoff come on top, before the builds, the block and the tests, which is past the 60 minutes that CI allows.
+     - Medium
+     - Characterisation gets 1 minute a cell and corner, the block is routed alongside it, every bench has its own budget, and the critical path is planned at 45 minutes.
+     - ``.ci/run`` prints the time of each stage, so the CI log shows every stage against its budget. The characterisation budget is one minute a cell and corner.
+
+Equations (1) and (2) are those of *An Asynchronous Cellular Logic Network for Trigger-Wave Image Processing on Fine-Grain Massively Parallel Arrays* (Sections I and III). Gamma and the p-norm follow equation (4) of *Trigger-Wave Propagation in Arbitrary Metrics in Asynchronous Cellular Logic Arrays* (Section III).
+
+Second review
+-------------
+
+Three further cases were later raised against the plan by reading it, and none of them was simulated. All three concern the die, which is not built yet, so each row gives the rule that the die's description now carries and the pending row that stands for the case.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 45 35 15
+
+   * - ID
+     - Case
+     - Rule
+     - Pending
+   * - C1
+     - After precharge the die's Y nodes float, and they are routed as ordinary nets beside U and M nets. About 6 fF of coupling on a 16 fF node gives a step of about 0.45 V when those nets rise, which can false-trigger a waiting pixel. The retention bench holds single cells and wave8 drives ideal sources, so neither can show it.
+     - Each die pixel buffers its Y with a kit gate placed beside the cell, so only driven nets are routed. An ngspice bench of extracted die tiles with coupling raises every adjacent U and M net.
+     - ``tests:die_y_coupling``
+   * - C2
+     - In the self-resetting loop DIS discharges the last Y within tens of picoseconds, and that removes PRE. PRE_N then rises after a very short pulse or never falls, the x nodes stay low, and the loop oscillates through the driver and the last cell alone at a plausible but meaningless frequency.
+     - The arrival is latched, and PRE is held until a replica x node at the far end of the line has recharged. The extracted loop is simulated at all five corners, and every x must recharge in every cycle.
+     - ``tests:loop_recharge``
+   * - C3
+     - Pad and launch delay swamps the delays of the line and the staircase. Take a 40 ps cardinal step, gamma = 1.33 and 2 ns of access delay on each path. Over 64 steps the line takes 2.56 ns and the staircase 4.48 ns (70 ps a step), so the pads read T_C = (2.56 + 2)/64 = 71 ps and T_S = (4.48 + 2)/64 = 101 ps. The formula then gives gamma = 71/(101 - 71) = 2.4 instead of 1.33.
+     - Each structure is tapped near its start and at its end, both taps pass through one matched multiplexer and pad, and the step is taken from the difference of the two arrivals.
+     - ``tests:die_gamma_taps``

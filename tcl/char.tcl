@@ -1,0 +1,358 @@
+# Characterisation in one ngspice session
+
+namespace eval ::tewa::char {
+    variable slews {0.0186 0.0966 0.174 0.3294 0.6408 1.263 2.5074}
+    variable loads {0.001 0.0234 0.039 0.0648 0.108 0.18 0.3}
+
+    # Phase times (ns) ahead of the measured edge
+    variable precharge_end 0.5
+    variable side_time 1.0
+    variable edge_time 2.0
+    variable step 0.02
+}
+
+proc ::tewa::char::run {args} {
+    set usage "usage: tewa char CELL -corner CORNER -temp T ?-out FOLDER?"
+    if {[llength $args] < 1} {
+        return -code error $usage
+    }
+    set args [lassign $args cell]
+    set options [dict create -corner {} -temp {} -out build/lib]
+    if {[llength $args] % 2} {
+        return -code error $usage
+    }
+    foreach {key value} $args {
+        if {![dict exists $options $key]} {
+            return -code error "unknown option '$key'; $usage"
+        }
+        dict set options $key $value
+    }
+    ::tewa::cell_check $cell
+    set cornerName [dict get $options -corner]
+    if {$cornerName eq {}} {
+        return -code error "no corner given; $usage"
+    }
+    set corner [::tewa::corner $cornerName]
+    set temp [dict get $options -temp]
+    if {$temp eq {}} {
+        set temp [dict get $corner temp]
+    }
+    if {![string is double -strict $temp] || $temp < -55 || $temp > 175} {
+        return -code error "bad temperature '$temp' (a number of degrees C from -55 to 175)"
+    }
+    set netlist [::tewa::path build extracted $cell.spice]
+    if {![file exists $netlist]} {
+        return -code error "no extracted netlist build/extracted/$cell.spice; run tewa build $cell first"
+    }
+    set setup [setup $cell]
+    set started [::tewa::now_ms]
+
+    # Write and run the deck
+    set folder [::tewa::run_folder char-$cell-$cornerName]
+    ::tewa::say "characterising $cell at $cornerName, [dict get $corner vdd] V, $temp C in [file tail $folder]"
+    set plan [deck $cell $setup $corner $temp $netlist $folder]
+    simulate $folder
+
+    # Measure and write Liberty
+    set lib [measure $cell $setup $corner $temp $plan $folder]
+    set name [string map {- m . p} tewa_${cornerName}_[dict get $corner vdd]V_${temp}C_$cell]
+    dict set lib name $name
+    ::tewa::liberty::write [file join $folder $cell.lib] $lib
+    set out [dict get $options -out]
+    if {[file pathtype $out] ne "absolute"} {
+        set out [::tewa::path $out]
+    }
+    ::tewa::publish [file join $folder $cell.lib] [file join $out $cornerName $cell.lib]
+    set seconds [expr {([::tewa::now_ms] - $started) / 1000.0}]
+    ::tewa::say [format "characterised %s at %s in %.1f s" $cell $cornerName $seconds]
+    file delete -force $folder
+    return $seconds
+}
+
+# Read the cell's characterisation set-up
+proc ::tewa::char::setup {cell} {
+    set file [::tewa::path cells $cell char.tcl]
+    if {![file exists $file]} {
+        return -code error "cell $cell has no characterisation set-up cells/$cell/char.tcl"
+    }
+    set setup [uplevel #0 [list source $file]]
+    foreach key {inputs output function precharge evaluate arcs leakage} {
+        if {![dict exists $setup $key]} {
+            return -code error "cells/$cell/char.tcl has no '$key'"
+        }
+    }
+    return $setup
+}
+
+# Input level of one pin in each phase of a run
+proc ::tewa::char::levels {setup pin side switching {start evaluate}} {
+    set pre [expr {[dict exists $setup precharge $pin] ? [dict get $setup precharge $pin] : 0}]
+    set eval [expr {[dict exists $setup evaluate $pin] ? [dict get $setup evaluate $pin] : 0}]
+
+    # An arc out of precharge holds the precharge until its own edge
+    if {$start eq "precharge" && [dict exists $setup precharge $pin]} {
+        set eval $pre
+    }
+    set held [expr {[dict exists $side $pin] ? [dict get $side $pin] : $eval}]
+    set final [expr {$pin in $switching ? !$held : $held}]
+    return [list $pre $eval $held $final]
+}
+
+proc ::tewa::char::pwl {levels vdd ramp {edge_time {}}} {
+    variable precharge_end
+    variable side_time
+    variable step
+    if {$edge_time eq {}} {
+        set edge_time $::tewa::char::edge_time
+    }
+    lassign $levels pre eval held final
+    set points [list 0 [expr {$pre * $vdd}] \
+        ${precharge_end}n [expr {$pre * $vdd}] [expr {$precharge_end + $step}]n [expr {$eval * $vdd}] \
+        ${side_time}n [expr {$eval * $vdd}] [expr {$side_time + $step}]n [expr {$held * $vdd}] \
+        ${edge_time}n [expr {$held * $vdd}] [expr {$edge_time + $ramp}]n [expr {$final * $vdd}]]
+    return $points
+}
+
+# Write the deck: every arc, slew and load, then capacitance and leakage runs
+proc ::tewa::char::deck {cell setup corner temp netlist folder} {
+    variable slews
+    variable loads
+    variable edge_time
+    set vdd [dict get $corner vdd]
+    set inputs [dict get $setup inputs]
+    set output [dict get $setup output]
+    set models [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models]
+
+    # Load the models as signoff does
+    set handle [open [file join $folder .spiceinit] w]
+    foreach model {psp103 psp103_nqs r3_cmc mosvar} {
+        puts $handle "osdi '[file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice osdi $model.osdi]'"
+    }
+    puts $handle "set num_threads=1"
+    close $handle
+
+    set lines [list "* $cell characterisation, [dict get $corner name] corner, $temp C" \
+        ".lib \"[file join $models cornerMOSlv.lib]\" mos_[dict get $corner process]" \
+        ".include \"$netlist\"" \
+        ".option klu method=gear reltol=1e-3" \
+        ".temp $temp" \
+        "VVDD VDD 0 $vdd" \
+        "VVSS VSS 0 0"]
+    foreach pin $inputs {
+        lappend lines "V$pin $pin 0 PWL([pwl [levels $setup $pin {} {}] $vdd 0.1])"
+    }
+    lappend lines "CL $output 0 1f" "X1 [join $inputs] $output VDD VSS $cell" ".control" "set numdgt=12"
+
+    # Timing runs
+    variable side_time
+    set plan {}
+    set arcNumber 0
+    foreach arc [dict get $setup arcs] {
+        set pin [dict get $arc pin]
+        set switching [concat $pin [expr {[dict exists $arc with] ? [dict get $arc with] : {}}]]
+        set start [expr {[dict exists $arc start] ? [dict get $arc start] : "evaluate"}]
+        for {set i 0} {$i < [llength $slews]} {incr i} {
+            set ramp [expr {[lindex $slews $i] / 0.6}]
+            for {set j 0} {$j < [llength $loads]} {incr j} {
+                set load [lindex $loads $j]
+
+                # Give the side inputs time to settle the output into its load
+                set settle [expr {1.0 + 60.0 * $load}]
+                set edge [expr {$side_time + $settle}]
+                foreach name $inputs {
+                    lappend lines "alter @V$name\[pwl\] = \[ [pwl [levels $setup $name [dict get $arc side] $switching $start] $vdd $ramp $edge] \]"
+                }
+                set stop [expr {$edge + $ramp + $settle}]
+                set maximum [expr {($stop - $edge) / 250.0}]
+                set file a${arcNumber}_${i}_$j
+                lappend lines "alter CL = ${load}p" \
+                    "tran ${maximum}n ${stop}n 0 ${maximum}n" \
+                    "wrdata $file v($pin) v($output) i(VVDD)"
+                dict set plan timing $arcNumber $i $j [dict create file $file stop $stop edge $edge load $load]
+            }
+        }
+        incr arcNumber
+    }
+
+    # Input capacitance runs, one ramp of each pin in the waiting state
+    foreach pin $inputs {
+        foreach name $inputs {
+            lappend lines "alter @V$name\[pwl\] = \[ [pwl [levels $setup $name {} $pin] $vdd [expr {0.1 / 0.6}]] \]"
+        }
+        lappend lines "alter CL = 1f" "tran 0.5p 3n 0 5p" "wrdata c_$pin v($pin) i(V$pin)"
+        dict set plan capacitance $pin c_$pin
+    }
+
+    # Leakage runs, held 20 ns after the last change
+    set stateNumber 0
+    foreach state [dict get $setup leakage] {
+        set side [dict get $state set]
+        foreach name $inputs {
+            set level [levels $setup $name $side {}]
+            if {[dict get $state phase] eq "precharge"} {
+                set level [lrepeat 4 [expr {[dict exists $setup precharge $name] ? [lindex $level 0] : [lindex $level 2]}]]
+            }
+            lappend lines "alter @V$name\[pwl\] = \[ [pwl $level $vdd 0.1] \]"
+        }
+        lappend lines "tran 10p 22n 0 100p" "wrdata l_$stateNumber v($output) i(VVDD)"
+        dict set plan leakage $stateNumber l_$stateNumber
+        incr stateNumber
+    }
+    lappend lines "quit" ".endc" ".end"
+
+    set handle [open [file join $folder deck.sp] w]
+    puts $handle [join $lines \n]
+    close $handle
+    return $plan
+}
+
+proc ::tewa::char::simulate {folder} {
+    set here [pwd]
+    cd $folder
+    set status [catch {exec ngspice -b deck.sp >& ngspice.log} message]
+    cd $here
+    set log [file join $folder ngspice.log]
+    set handle [open $log]
+    set text [read $handle]
+    close $handle
+    if {$status || [regexp -line {^\s*(Error|ERROR)\b.*$} $text line]} {
+        return -code error "ngspice failed in $folder:\n[::tewa::tail_of $log 15]"
+    }
+    if {[regexp -nocase -line {(doAnalyses|timestep too small|singular matrix).*$} $text line]} {
+        return -code error "ngspice could not finish a run in $folder: $line"
+    }
+}
+
+# Integral of a sampled curve by the trapezoid rule between two times
+proc ::tewa::char::integral {times values from to} {
+    set sum 0.0
+    set count [llength $times]
+    for {set k 1} {$k < $count} {incr k} {
+        set t0 [lindex $times [expr {$k - 1}]]
+        set t1 [lindex $times $k]
+        if {$t1 <= $from || $t0 >= $to} {
+            continue
+        }
+        set v0 [lindex $values [expr {$k - 1}]]
+        set v1 [lindex $values $k]
+        set a [expr {max($t0, $from)}]
+        set b [expr {min($t1, $to)}]
+        set va [expr {$v0 + ($v1 - $v0) * ($a - $t0) / ($t1 - $t0)}]
+        set vb [expr {$v0 + ($v1 - $v0) * ($b - $t0) / ($t1 - $t0)}]
+        set sum [expr {$sum + 0.5 * ($va + $vb) * ($b - $a)}]
+    }
+    return $sum
+}
+
+proc ::tewa::char::measure {cell setup corner temp plan folder} {
+    variable slews
+    variable loads
+    variable edge_time
+    set vdd [dict get $corner vdd]
+    set output [dict get $setup output]
+    set inputs [dict get $setup inputs]
+    set half [expr {$vdd / 2.0}]
+    set low [expr {0.2 * $vdd}]
+    set high [expr {0.8 * $vdd}]
+    set start [expr {$edge_time * 1e-9}]
+
+    # Leakage states
+    set leakage {}
+    set stateNumber 0
+    foreach state [dict get $setup leakage] {
+        set data [::tewa::wave::read [file join $folder [dict get $plan leakage $stateNumber]] [list y supply]]
+        set current [lindex [dict get $data supply] end]
+        lappend leakage [dict create when [dict get $state when] value [expr {-$current * $vdd * 1e12}]]
+        incr stateNumber
+    }
+    set leakageMean 0.0
+    foreach state $leakage {
+        set leakageMean [expr {$leakageMean + [dict get $state value] / [llength $leakage]}]
+    }
+
+    # Timing tables
+    set timing {}
+    set power {}
+    set arcNumber 0
+    foreach arc [dict get $setup arcs] {
+        set pin [dict get $arc pin]
+        set edge [dict get $arc edge]
+        set inEdge [expr {[dict get $arc sense] eq "negative_unate" ? ($edge eq "rise" ? "fall" : "rise") : $edge}]
+        set delays {}
+        set transitions {}
+        set energies {}
+        for {set i 0} {$i < [llength $slews]} {incr i} {
+            for {set j 0} {$j < [llength $loads]} {incr j} {
+                set point [dict get $plan timing $arcNumber $i $j]
+                set data [::tewa::wave::read [file join $folder [dict get $point file]] [list in out supply]]
+                set times [dict get $data time]
+                set start [expr {[dict get $point edge] * 1e-9}]
+                if {[catch {
+                    set delay [::tewa::wave::delay $times [dict get $data in] $times [dict get $data out] \
+                        $half $inEdge $half $edge $start]
+                    set transition [::tewa::wave::slew $times [dict get $data out] $low $high $edge $start]
+                } message]} {
+                    return -code error "$cell arc $pin, slew [lindex $slews $i] ns, load [lindex $loads $j] pF: $message"
+                }
+                set stop [expr {[dict get $point stop] * 1e-9}]
+                # Count only what the edge draws above the final state's static current
+                set supply [dict get $data supply]
+                set charge [integral $times $supply $start $stop]
+                set static [lindex $supply end]
+                set energy [expr {-($charge - $static * ($stop - $start)) * $vdd}]
+                dict set delays $i,$j [expr {$delay * 1e9}]
+                dict set transitions $i,$j [expr {$transition * 1e9}]
+                dict set energies $i,$j [expr {$energy * 1e12}]
+            }
+        }
+        set key $pin/[dict get $arc sense]
+        set entry [expr {[dict exists $timing $key] ? [dict get $timing $key] : [dict create related_pin $pin timing_sense [dict get $arc sense] timing_type combinational]}]
+        set delayTable [::tewa::liberty::table $slews $loads $delays]
+        set transitionTable [::tewa::liberty::table $slews $loads $transitions]
+        if {$edge eq "rise"} {
+            dict set entry cell_rise $delayTable
+            dict set entry rise_transition $transitionTable
+        } else {
+            dict set entry cell_fall $delayTable
+            dict set entry fall_transition $transitionTable
+        }
+        dict set timing $key $entry
+        set energyTable [::tewa::liberty::table $slews $loads $energies signed]
+        dict set power $pin related_pin $pin
+        dict set power $pin [expr {$edge eq "rise" ? "rise_power" : "fall_power"}] $energyTable
+        incr arcNumber
+    }
+
+    # Input capacitance, charge over swing
+    set pins {}
+    foreach pin $inputs {
+        set data [::tewa::wave::read [file join $folder [dict get $plan capacitance $pin]] [list v i]]
+        set times [dict get $data time]
+        set charge [integral $times [dict get $data i] [expr {($edge_time - 0.05) * 1e-9}] 3e-9]
+        set capacitance [expr {abs($charge) / $vdd * 1e12}]
+        lappend pins [dict create name $pin direction input capacitance $capacitance]
+    }
+    lappend pins [dict create name $output direction output function [dict get $setup function] \
+        timing [dict values $timing] internal_power [dict values $power]]
+
+    set area [area $cell]
+    set lib [dict create process [dict get $corner process] voltage $vdd temperature $temp \
+        index_slew $slews index_load $loads \
+        cells [list [dict create name $cell area $area leakage [lmap state $leakage {list [dict get $state when] [dict get $state value]}] pins $pins]]]
+    return $lib
+}
+
+# Cell area from the LEF size
+proc ::tewa::char::area {cell} {
+    set file [::tewa::path build lef $cell.lef]
+    if {![file exists $file]} {
+        return -code error "no build/lef/$cell.lef; run tewa build $cell first"
+    }
+    set handle [open $file]
+    set text [read $handle]
+    close $handle
+    if {![regexp {SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)\s*;} $text -> width height]} {
+        return -code error "build/lef/$cell.lef has no SIZE line"
+    }
+    return [expr {round($width * $height * 1e4) / 1e4}]
+}

@@ -1,0 +1,137 @@
+# Shared helpers
+
+namespace eval ::tewa {
+    variable pdk ihp-sg13g2
+}
+
+proc ::tewa::path {args} {
+    variable root
+    return [file join $root {*}$args]
+}
+
+proc ::tewa::say {text} {
+    puts stdout "tewa: $text"
+    flush stdout
+}
+
+# Check a cell name against the drawn cells
+proc ::tewa::cell_check {cell} {
+    if {![regexp {^[a-z][a-z0-9_]*$} $cell]} {
+        return -code error "bad cell name '$cell'"
+    }
+    if {![file exists [path cells $cell $cell.mag]]} {
+        set known [lsort [lmap folder [glob -nocomplain -directory [path cells] -type d *] {file tail $folder}]]
+        return -code error "unknown cell '$cell' (no cells/$cell/$cell.mag; drawn cells: [join $known {, }])"
+    }
+}
+
+# Read the corner table of the specification
+proc ::tewa::corners {{file {}}} {
+    if {$file eq {}} {
+        set file [path signoff tewa.limits.toml]
+    }
+    if {![file readable $file]} {
+        return -code error "cannot read the specification's corners from $file"
+    }
+    set handle [open $file]
+    set lines [split [read $handle] \n]
+    close $handle
+
+    set corners [dict create]
+    set inside 0
+    set current {}
+    set number 0
+    foreach line [concat $lines {{[end]}}] {
+        incr number
+        set line [string trim [regsub {#.*$} $line {}]]
+        if {$line eq {}} {
+            continue
+        }
+        if {[string index $line 0] eq "\["} {
+            if {$inside} {
+                if {![dict exists $current name]} {
+                    return -code error "$file: a corner before line $number has no name"
+                }
+                dict set corners [dict get $current name] $current
+            }
+            set inside [expr {$line eq {[[corner]]}}]
+            set current [dict create]
+            continue
+        }
+        if {!$inside} {
+            continue
+        }
+        if {![regexp {^([a-z_]+)\s*=\s*(.+)$} $line -> key value]} {
+            return -code error "$file:$number: cannot parse corner line '$line'"
+        }
+        dict set current $key [string trim $value \"]
+    }
+    dict for {name corner} $corners {
+        foreach key {process vdd temp} {
+            if {![dict exists $corner $key]} {
+                return -code error "$file: corner $name has no $key"
+            }
+        }
+    }
+    if {[dict size $corners] == 0} {
+        return -code error "$file: no corner found"
+    }
+    return $corners
+}
+
+proc ::tewa::corner {name} {
+    set corners [corners]
+    if {![dict exists $corners $name]} {
+        return -code error "unknown corner '$name' (the specification has [join [dict keys $corners] {, }])"
+    }
+    return [dict get $corners $name]
+}
+
+# Make a fresh run folder under build/run
+proc ::tewa::run_folder {tag} {
+    set base [path build run]
+    file mkdir $base
+    variable runs
+    set stamp [pid]-[incr runs]
+    set folder [file join $base $tag-$stamp]
+    file delete -force $folder
+    file mkdir $folder
+    return $folder
+}
+
+# Milliseconds since the epoch; Magic's interpreter has no clock command
+proc ::tewa::now_ms {} {
+    if {[llength [info commands ::clock]]} {
+        return [clock milliseconds]
+    }
+    return [exec date +%s%3N]
+}
+
+# Move a finished result into place
+proc ::tewa::publish {source destination} {
+    if {![file exists $source]} {
+        return -code error "expected result $source was not written"
+    }
+    file mkdir [file dirname $destination]
+    file rename -force $source $destination
+    say "wrote [string range $destination [string length [path]/] end]"
+}
+
+# Run a program and fail with its output on a non-zero exit
+proc ::tewa::run_program {log args} {
+    set status [catch {exec {*}$args >& $log} message options]
+    if {$status} {
+        set tail [tail_of $log 20]
+        return -code error "[file tail [lindex $args 0]] failed (log $log):\n$tail"
+    }
+}
+
+proc ::tewa::tail_of {file count} {
+    if {![file exists $file]} {
+        return "(no log)"
+    }
+    set handle [open $file]
+    set lines [split [string trimright [read $handle]] \n]
+    close $handle
+    return [join [lrange $lines end-[expr {$count - 1}] end] \n]
+}

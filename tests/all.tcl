@@ -1,0 +1,59 @@
+# Unit test driver
+
+set here [file dirname [file normalize [info script]]]
+set root [file dirname $here]
+cd $root
+
+# Test names listed as known misses in the pending list
+set listed {}
+set handle [open [file join $root signoff pending]]
+foreach line [split [read $handle] \n] {
+    if {[regexp {^tests:([A-Za-z0-9_.-]+)\s} $line -> name]} {
+        lappend listed $name
+    }
+}
+close $handle
+
+set scratch [file join $root build tests]
+file delete -force $scratch
+file mkdir $scratch
+
+# Run each file in its own interpreter and collect the verdict of every test
+set passed {}
+set failed {}
+set broken {}
+foreach file [lsort [glob -directory $here *.test]] {
+    puts "== [file tail $file]"
+    flush stdout
+    set status [catch {exec [info nameofexecutable] $file -verbose pf -tmpdir $scratch 2>@1} output]
+    puts $output
+    set seen 0
+    foreach line [split $output \n] {
+        if {[regexp {^\+\+\+\+ (\S+) PASSED} $line -> name]} {
+            lappend passed $name
+            incr seen
+        } elseif {[regexp {^==== (\S+) FAILED} $line -> name]} {
+            lappend failed $name
+            incr seen
+        }
+    }
+    if {$seen == 0 || ![regexp -line {Total\s+\d+\s+Passed\s+\d+\s+Skipped\s+0\s+Failed\s+\d+} $output]} {
+        lappend broken [file tail $file]
+    }
+}
+
+# Judge the misses against the list
+set unlisted [lmap name $failed {expr {$name in $listed ? [continue] : $name}}]
+set mended [lmap name $listed {expr {$name in $failed ? [continue] : $name}}]
+puts ""
+foreach name $failed {
+    puts [expr {$name in $listed ? "listed miss: $name" : "FAILED: $name"}]
+}
+foreach name $mended {
+    puts "listed miss that did not fail, so drop its row: tests:$name"
+}
+foreach file $broken {
+    puts "BROKEN: $file ran no test, skipped a test or did not finish"
+}
+puts "[llength $passed] passed, [llength $failed] failed"
+exit [expr {[llength $unlisted] || [llength $mended] || [llength $broken] ? 1 : 0}]

@@ -1,0 +1,28 @@
+# TEWA command
+
+namespace eval ::tewa {}
+set ::tewa::root [file dirname [file normalize [info script]]]
+
+foreach part {common wave liberty build char verilog} {
+    source [file join $::tewa::root tcl $part.tcl]
+}
+unset part
+
+proc tewa {args} {
+    set commands {build char verilog wave gamma retain die}
+    if {[llength $args] == 0} {
+        return -code error "usage: tewa COMMAND ARGS (commands: [join $commands {, }])"
+    }
+    set args [lassign $args command]
+    switch -- $command {
+        build   { return [::tewa::build::run {*}$args] }
+        char    { return [::tewa::char::run {*}$args] }
+        verilog { return [::tewa::verilog::run {*}$args] }
+        wave - gamma - retain - die {
+            return -code error "tewa $command is not built yet (pending row command:tewa_$command)"
+        }
+        default {
+            return -code error "unknown command '$command' (commands: [join $commands {, }])"
+        }
+    }
+}
