@@ -5,24 +5,28 @@ CORNERS := tt ss ff
 TEMP_tt := 27
 TEMP_ss := 125
 TEMP_ff := -40
+JOBS    ?= 2
 
 TEWA    := bin/tewa
 SIGNOFF := signoff
 STAGE   := scripts/stage
+PYTHON  := $(or $(PYTHON_EXE),python3)
 
 CHAR_RUNS := $(foreach cell,$(CELLS),$(addprefix char.$(cell).,$(CORNERS)))
 word_of = $(word $(2),$(subst ., ,$(1)))
 
-.PHONY: all views build char verilog check signoff test pending clean
+.PHONY: all views build frame char char-runs $(CHAR_RUNS) verilog verilog-from-new \
+	check signoff test pending clean
 
 all: views
 
 # Build and characterise into build/, then copy the views that are committed
-views: char
+views: build
+	$(MAKE) -j $(JOBS) char-runs
 	$(MAKE) verilog-from-new
 	mkdir -p lef verilog $(addprefix lib/,$(CORNERS))
 	cp $(CELLS:%=build/lef/%.lef) lef/
-	for corner in $(CORNERS); do cp $(CELLS:%=build/lib/$$corner/%.lib) lib/$$corner/; done
+	for corner in $(CORNERS); do cp $(CELLS:%=build/lib/$$corner/%.lib) lib/$$corner/ || exit 1; done
 	cp $(CELLS:%=build/verilog/%.v) verilog/
 
 build: $(addprefix build.,$(CELLS))
@@ -30,13 +34,20 @@ build: $(addprefix build.,$(CELLS))
 build.%:
 	$(TEWA) build $*
 
-char: $(CHAR_RUNS)
+# Check the frame of every built cell against the specification
+frame:
+	$(PYTHON) scripts/frame.py cell $(CELLS:%=build/gds/%.gds)
 
-$(CHAR_RUNS): build
+char: build
+	$(MAKE) -j $(JOBS) char-runs
+
+char-runs: $(CHAR_RUNS)
+
+$(CHAR_RUNS):
 	$(TEWA) char $(call word_of,$@,2) -corner $(call word_of,$@,3) -temp $(TEMP_$(call word_of,$@,3))
 
 # Verilog delays come from the committed typical Liberty
-verilog: build
+verilog:
 	for cell in $(CELLS); do $(TEWA) verilog $$cell || exit 1; done
 
 verilog-from-new:
@@ -49,16 +60,19 @@ test:
 	tclsh tests/all.tcl
 
 pending:
-	@echo "Open items (signoff/pending):"
+	@echo "== open items (signoff/pending)"
 	@cat signoff/pending
 
-# Everything that CI runs, stage by stage
+# Everything that CI runs, stage by stage; the pending list is printed whatever fails
 check:
-	$(STAGE) build $(MAKE) build
-	$(STAGE) characterisation $(MAKE) -j $(or $(JOBS),2) char verilog
-	$(STAGE) signoff $(MAKE) signoff
-	$(STAGE) tests $(MAKE) test
-	$(MAKE) pending
+	@status=0; \
+	$(STAGE) build $(MAKE) build || status=1; \
+	[ $$status = 0 ] && { $(STAGE) frame $(MAKE) frame || status=1; }; \
+	[ $$status = 0 ] && { $(STAGE) characterisation $(MAKE) -j $(JOBS) char-runs verilog || status=1; }; \
+	[ $$status = 0 ] && { $(STAGE) signoff $(MAKE) signoff || status=1; }; \
+	$(STAGE) tests $(MAKE) test || status=1; \
+	$(MAKE) --no-print-directory pending; \
+	exit $$status
 
 clean:
 	rm -rf build

@@ -151,3 +151,87 @@ The second command measures the three kit cells again and compares them with
 the table. The script exits with 1 on any difference and with 2 when it
 cannot take the measurement, for example when the table, a row, a layer or
 the layout file is missing.
+
+Array cells
+-----------
+
+Every array cell (acla_dyn_x1, acla_dyn_x2, acla_dir_x1, acla_ncb_x1,
+acla_pcb_x1 and acla_sync_x1) has the width W_A = 12 sites = 5.76 µm, so that
+the neighbour links of a compact array fall on the same columns in every row.
+W_A is set by the floorplan of acla_dir_x1, the largest array cell, given
+below.
+
+Pins are on Metal1, and no metal of any layer reaches the left or right side
+of a cell. Every pin has a via-sized landing (at least 0.21 µm by 0.29 µm of
+Metal1). The array pins of acla_dyn_x1 sit at these x positions (centre of
+the pin shape, from the left edge):
+
+.. list-table:: Array pin positions of acla_dyn_x1
+   :header-rows: 1
+
+   * - Pin
+     - x (µm)
+     - Mirror image, W_A − x (µm)
+   * - YN
+     - 2.47
+     - 3.29
+   * - YS
+     - 3.29
+     - 2.47
+   * - Y
+     - 5.38
+     - 0.38
+   * - YW
+     - 1.73
+     - 4.03
+   * - YE
+     - 3.95
+     - 1.81
+
+YN and YS mirror each other about the cell centre (2.88 µm), and Y and its
+mirror image are two further, distinct columns. acla_dir_x1 keeps YN, YS and
+Y at these positions.
+
+A compact array turns every second row by 180 degrees. A pin at x in a turned
+row appears at W_A − x, and that cell's north and south inputs face the other
+way, which the OR treats alike. The link from a cell's Y to the facing input
+of the cell above therefore runs on Metal2 in the Y column up to the row
+boundary, on Metal3 across to the column of that input, and on Metal2 up to
+the pin. Because the four columns of the table (YN, YS, Y and the mirror of
+Y) are distinct, the Metal2 segments of one row boundary never share a column
+over the same height.
+
+.. list-table:: Track plan of a compact array
+   :header-rows: 1
+
+   * - Layer
+     - Use
+   * - Metal1
+     - cell wiring, pins and rails
+   * - Metal2
+     - vertical links between rows, in the pin columns
+   * - Metal3
+     - horizontal links between neighbours in a row, the jogs of the
+       vertical links, and the U, M, DIS and PRE_N lines along a row
+   * - Metal4, Metal5
+     - free for the block above
+
+Floorplan of acla_dir_x1
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+acla_dir_x1 adds an enable transistor in series with each neighbour
+pull-down. Its nmos devices share one diffusion strip, in this order from the
+left (a bar marks a contacted strip, a dot an uncontacted node between two
+series gates):
+
+    \|x\| M \|VSS\| CW · YW \|x\| YN · CN \|VSS\| CS · YS \|x\| YE · CE \|VSS\| DIS \|Y\|
+
+All nmos devices are 0.15 µm wide except Mdis (0.72 µm), and all gates are
+0.13 µm long. With the contacted pitch of acla_dyn_x1 (a gate 0.14 µm from
+each contact) and 0.18 µm between the gates of a series pair, the strip is
+4.96 µm long, which leaves 0.40 µm at each side of W_A. The ten gate pins
+do not fit in one row at the pitch of a series pair, so the gates next to a
+contacted x or Y strip (M, YW, YN, YS, YE) take the pin row of acla_dyn_x1
+and the enable gates and DIS a second row above it. The pmos devices (Mpre
+with 4.48 µm in shorter fingers, and Mx with 0.30 µm) sit in the pmos band
+as in acla_dyn_x1.

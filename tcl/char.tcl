@@ -254,7 +254,6 @@ proc ::tewa::char::measure {cell setup corner temp plan folder} {
     set half [expr {$vdd / 2.0}]
     set low [expr {0.2 * $vdd}]
     set high [expr {0.8 * $vdd}]
-    set start [expr {$edge_time * 1e-9}]
 
     # Leakage states
     set leakage {}
@@ -264,10 +263,6 @@ proc ::tewa::char::measure {cell setup corner temp plan folder} {
         set current [lindex [dict get $data supply] end]
         lappend leakage [dict create when [dict get $state when] value [expr {-$current * $vdd * 1e12}]]
         incr stateNumber
-    }
-    set leakageMean 0.0
-    foreach state $leakage {
-        set leakageMean [expr {$leakageMean + [dict get $state value] / [llength $leakage]}]
     }
 
     # Timing tables

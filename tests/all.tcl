@@ -42,9 +42,13 @@ foreach file [lsort [glob -directory $here *.test]] {
     }
 }
 
-# Judge the misses against the list
+# Judge the misses against the list; a listed case may not be written yet
 set unlisted [lmap name $failed {expr {$name in $listed ? [continue] : $name}}]
-set mended [lmap name $listed {expr {$name in $failed ? [continue] : $name}}]
+set mended [lmap name $listed {expr {$name in $passed ? $name : [continue]}}]
+set unwritten [lmap name $listed {expr {$name in $passed || $name in $failed ? [continue] : $name}}]
+foreach name $unwritten {
+    puts "listed case not written yet: $name"
+}
 puts ""
 foreach name $failed {
     puts [expr {$name in $listed ? "listed miss: $name" : "FAILED: $name"}]

@@ -1,0 +1,245 @@
+# Characteriser tests
+
+package require tcltest 2
+namespace import ::tcltest::*
+
+namespace eval ::tewa {}
+set ::tewa::root [file dirname [file dirname [file normalize [info script]]]]
+foreach part {common wave liberty char verilog} {
+    source [file join $::tewa::root tcl $part.tcl]
+}
+set charRoot $::tewa::root
+set charSetup [::tewa::char::setup acla_dyn_x1]
+
+# Write one wrdata file of ramps: each signal is {v0 v1 t0 t1}
+proc charRamps {file signals {stop 6e-9} {count 601}} {
+    set handle [open $file w]
+    for {set k 0} {$k < $count} {incr k} {
+        set time [expr {$stop * $k / ($count - 1)}]
+        set line {}
+        foreach signal $signals {
+            lassign $signal v0 v1 t0 t1
+            if {$time <= $t0} {
+                set value $v0
+            } elseif {$time >= $t1} {
+                set value $v1
+            } else {
+                set value [expr {$v0 + ($v1 - $v0) * ($time - $t0) / ($t1 - $t0)}]
+            }
+            append line [format " %.12e %.12e " $time $value]
+        }
+        puts $handle $line
+    }
+    close $handle
+}
+
+# A fake run folder for a two-pin cell on a 2 x 2 grid
+proc charFolder {arcs outputs} {
+    set folder [file join [temporaryDirectory] charfake]
+    file delete -force $folder
+    file mkdir $folder [file join $folder build lef]
+    set handle [open [file join $folder build lef t.lef] w]
+    puts $handle "MACRO t\n  SIZE 0.960 BY 3.780 ;\nEND t"
+    close $handle
+    set plan {}
+    set arcNumber 0
+    foreach arc $arcs out $outputs {
+        for {set i 0} {$i < 2} {incr i} {
+            for {set j 0} {$j < 2} {incr j} {
+                set file a${arcNumber}_${i}_$j
+                charRamps [file join $folder $file] [list {*}[lindex $out $i $j] {0 0 0 1}]
+                dict set plan timing $arcNumber $i $j [dict create file $file stop 6 edge 2 load 0.001]
+            }
+        }
+        incr arcNumber
+    }
+    foreach pin {A E} {
+        charRamps [file join $folder c_$pin] [list {0 1 2e-9 2.1e-9} {0 -2e-6 2e-9 2.1e-9}] 3e-9
+        dict set plan capacitance $pin c_$pin
+    }
+    charRamps [file join $folder l_0] [list {0 0 0 1} {-1e-9 -1e-9 0 1}] 22e-9
+    dict set plan leakage 0 l_0
+    return [list $folder $plan]
+}
+
+proc charMeasure {arcs outputs} {
+    lassign [charFolder $arcs $outputs] folder plan
+    set setup [dict create inputs {A E} output Y function {A & !E} precharge {E 1} evaluate {E 0} \
+        arcs $arcs leakage {{when {E} phase precharge set {}}}]
+    set ::tewa::root $folder
+    set ::tewa::char::slews {0.0186 0.0966}
+    set ::tewa::char::loads {0.001 0.0234}
+    try {
+        return [::tewa::char::measure t $setup {name tt process tt vdd 1.0} 27 $plan $folder]
+    } finally {
+        set ::tewa::root $::charRoot
+        set ::tewa::char::slews {0.0186 0.0966 0.174 0.3294 0.6408 1.263 2.5074}
+        set ::tewa::char::loads {0.001 0.0234 0.039 0.0648 0.108 0.18 0.3}
+    }
+}
+
+proc charArc {lib related kind} {
+    foreach pin [dict get [lindex [dict get $lib cells] 0] pins] {
+        if {[dict exists $pin timing]} {
+            foreach arc [dict get $pin timing] {
+                if {[dict get $arc related_pin] eq $related} {
+                    return [dict get $arc $kind]
+                }
+            }
+        }
+    }
+    error "no arc from $related"
+}
+
+# Rising output 300 ps after the rising input, falling output 100 ps after the falling input
+set charRise [lrepeat 2 [lrepeat 2 {{0 1 2e-9 2.1e-9} {0 1 2.3e-9 2.4e-9}}]]
+set charFall [lrepeat 2 [lrepeat 2 {{1 0 2e-9 2.1e-9} {1 0 2.1e-9 2.2e-9}}]]
+set charArcRise {pin A sense positive_unate edge rise side {}}
+set charArcFall {pin E sense positive_unate edge fall side {}}
+
+test char-integral-1 {a ramp integrates to its hand value} -body {
+    ::tewa::char::integral {0 1 2 3} {0 1 1 0} 0 3
+} -result 2.0
+
+test char-integral-2 {a window that cuts samples interpolates at both ends} -body {
+    format %.6f [::tewa::char::integral {0 1 2} {0 2 2} 0.5 1.5]
+} -result 1.750000
+
+test char-levels-1 {an evaluation arc precharges, evaluates and switches its pin} -body {
+    ::tewa::char::levels $charSetup M {U 1} M
+} -result {0 0 0 1}
+
+test char-levels-2 {a side input rises before the edge} -body {
+    ::tewa::char::levels $charSetup U {U 1} M
+} -result {0 0 1 1}
+
+test char-levels-3 {an arc into precharge raises DIS at the edge} -body {
+    ::tewa::char::levels $charSetup DIS {U 1 M 1} {DIS PRE_N}
+} -result {1 0 0 1}
+
+test char-levels-4 {an arc out of precharge holds DIS until the edge} -body {
+    list [::tewa::char::levels $charSetup DIS {U 1 M 1} {DIS PRE_N} precharge] \
+        [::tewa::char::levels $charSetup PRE_N {U 1 M 1} {DIS PRE_N} precharge]
+} -result {{1 1 1 0} {0 0 0 1}}
+
+test char-measure-1 {delays and slews of a rise and a fall arc against hand values} -body {
+    set lib [charMeasure [list $charArcRise $charArcFall] [list $charRise $charFall]]
+    list [format %.4f [lindex [charArc $lib A cell_rise] 1 1]] \
+        [format %.4f [lindex [charArc $lib A rise_transition] 0 0]]
+} -result {0.3000 0.0600}
+
+test char-measure-2 {the same arcs in the other order give the same tables} -body {
+    set first [charMeasure [list $charArcRise $charArcFall] [list $charRise $charFall]]
+    set second [charMeasure [list $charArcFall $charArcRise] [list $charFall $charRise]]
+    expr {[charArc $first A cell_rise] eq [charArc $second A cell_rise]}
+} -result 1
+
+test char-measure-3 {a negative-unate arc measures from the falling input} -body {
+    set arc {pin E sense negative_unate edge rise side {}}
+    set out [lrepeat 2 [lrepeat 2 {{1 0 2e-9 2.1e-9} {0 1 2.2e-9 2.3e-9}}]]
+    set lib [charMeasure [list $charArcRise $arc] [list $charRise $out]]
+    format %.4f [lindex [charArc $lib E cell_rise] 0 0]
+} -result 0.2000
+
+test char-measure-4 {an output that stops just short of 80 % has no slew} -body {
+    set out [lrepeat 2 [lrepeat 2 {{0 1 2e-9 2.1e-9} {0 0.79 2.3e-9 2.4e-9}}]]
+    charMeasure [list $charArcRise] [list $out]
+} -returnCodes error -match glob -result {*arc A, slew 0.0186 ns, load 0.001 pF: no rising crossing of 0.8*}
+
+test char-measure-5 {an output just past 80 % is measured} -body {
+    set out [lrepeat 2 [lrepeat 2 {{0 1 2e-9 2.1e-9} {0 0.81 2.3e-9 2.4e-9}}]]
+    set lib [charMeasure [list $charArcRise] [list $out]]
+    expr {[lindex [charArc $lib A cell_rise] 0 0] > 0}
+} -result 1
+
+test char-measure-6 {input capacitance is charge over swing: 0.1 fC on the ramp and 1.8 fC after it, over 1 V} -body {
+    set lib [charMeasure [list $charArcRise] [list $charRise]]
+    set pin [lindex [dict get [lindex [dict get $lib cells] 0] pins] 0]
+    format %.4f [expr {[dict get $pin capacitance] * 1e3}]
+} -result 1.9000
+
+test char-measure-7 {a garbled ngspice output fails} -body {
+    lassign [charFolder [list $charArcRise] [list $charRise]] folder plan
+    set handle [open [file join $folder a0_1_1] a]
+    puts $handle " 7.0e-09 1.0 7.0e-09 nan 7.0e-09 0"
+    close $handle
+    set setup [dict create inputs {A E} output Y function {A} precharge {E 1} evaluate {E 0} \
+        arcs [list $charArcRise] leakage {{when {E} phase precharge set {}}}]
+    set ::tewa::char::slews {0.0186 0.0966}
+    set ::tewa::char::loads {0.001 0.0234}
+    set ::tewa::root $folder
+    try {
+        ::tewa::char::measure t $setup {name tt process tt vdd 1.0} 27 $plan $folder
+    } finally {
+        set ::tewa::root $::charRoot
+        set ::tewa::char::slews {0.0186 0.0966 0.174 0.3294 0.6408 1.263 2.5074}
+        set ::tewa::char::loads {0.001 0.0234 0.039 0.0648 0.108 0.18 0.3}
+    }
+} -returnCodes error -match glob -result {*not a finite number*}
+
+test char-measure-8 {a missing ngspice output fails} -body {
+    lassign [charFolder [list $charArcRise] [list $charRise]] folder plan
+    file delete [file join $folder a0_0_1]
+    set setup [dict create inputs {A E} output Y function {A} precharge {E 1} evaluate {E 0} \
+        arcs [list $charArcRise] leakage {{when {E} phase precharge set {}}}]
+    set ::tewa::char::slews {0.0186 0.0966}
+    set ::tewa::char::loads {0.001 0.0234}
+    set ::tewa::root $folder
+    try {
+        ::tewa::char::measure t $setup {name tt process tt vdd 1.0} 27 $plan $folder
+    } finally {
+        set ::tewa::root $::charRoot
+        set ::tewa::char::slews {0.0186 0.0966 0.174 0.3294 0.6408 1.263 2.5074}
+        set ::tewa::char::loads {0.001 0.0234 0.039 0.0648 0.108 0.18 0.3}
+    }
+} -returnCodes error -match glob -result {*does not exist*}
+
+test char-simulate-1 {a deck that ngspice rejects fails the run} -body {
+    set folder [file join [temporaryDirectory] charbad]
+    file delete -force $folder
+    file mkdir $folder
+    set handle [open [file join $folder deck.sp] w]
+    puts $handle "* bad deck\nR1 a 0 1k\nV1 a 0 1\nX9 a nosuchcell\n.control\ntran 1n 10n\n.endc\n.end"
+    close $handle
+    ::tewa::char::simulate $folder
+} -returnCodes error -match glob -result {ngspice*}
+
+test char-run-1 {an unknown cell is refused} -body {
+    ::tewa::char::run nosuchcell -corner tt -temp 27
+} -returnCodes error -match glob -result {unknown cell 'nosuchcell'*}
+
+test char-run-2 {a corner that the specification lacks is refused} -body {
+    ::tewa::char::run acla_dyn_x1 -corner nokit -temp 27
+} -returnCodes error -match glob -result {unknown corner 'nokit'*}
+
+test char-run-3 {a missing netlist is refused and the Liberty is left alone} -setup {
+    set scratch [file join [temporaryDirectory] charroot]
+    file delete -force $scratch
+    file mkdir [file join $scratch cells acla_dyn_x1] [file join $scratch signoff] [file join $scratch out tt]
+    foreach file {acla_dyn_x1.mag char.tcl} {
+        file copy [file join $charRoot cells acla_dyn_x1 $file] [file join $scratch cells acla_dyn_x1]
+    }
+    file copy [file join $charRoot signoff tewa.limits.toml] [file join $scratch signoff]
+    set handle [open [file join $scratch out tt acla_dyn_x1.lib] w]
+    puts -nonewline $handle "earlier result"
+    close $handle
+    set ::tewa::root $scratch
+} -body {
+    set status [catch {::tewa::char::run acla_dyn_x1 -corner tt -temp 27 -out [file join $scratch out]} message]
+    set handle [open [file join $scratch out tt acla_dyn_x1.lib]]
+    set kept [read $handle]
+    close $handle
+    list $status [string match {no extracted netlist*} $message] $kept
+} -cleanup {
+    set ::tewa::root $charRoot
+} -result {1 1 {earlier result}}
+
+test char-run-4 {a temperature that is no number is refused} -body {
+    ::tewa::char::run acla_dyn_x1 -corner tt -temp hot
+} -returnCodes error -match glob -result {bad temperature 'hot'*}
+
+foreach folder {charfake charbad charroot} {
+    file delete -force [file join [temporaryDirectory] $folder]
+}
+
+cleanupTests

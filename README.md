@@ -1,0 +1,105 @@
+# TEWA
+
+TEWA (Trigger-wave Evaluation Array) is a library of trigger-wave propagation
+cells for IHP SG13G2, and the shuttle die that carries them. The cells
+evaluate the binary trigger wave of the first paper below: a marked pixel
+fires, and every pixel whose input u is high fires once one of its four
+neighbours has fired. Each cell is a hand-placed Magic layout in the frame of
+the kit's sg13g2_stdcell rows (3.78 µm high, 0.48 µm sites, rails and pins on
+Metal1), with an xschem schematic, a LEF abstract, a Verilog model and
+Liberty tables at three corners.
+
+The first cell, acla_dyn_x1, is the dynamic cell of Fig. 4 of the first
+paper, resized for sg13_lv devices at 1.2 V with L = 0.13 µm. Node x is
+precharged high by Mpre and discharged by the marker M or by any neighbour
+output. Y is charged from U through Mx once x has fallen, and discharged by
+DIS during precharge.
+
+| Port | Direction | Function |
+|---|---|---|
+| U | input | image bit, and the supply of Y |
+| M | input | marker, fires the cell |
+| YN, YE, YW, YS | input | outputs of the four neighbours |
+| DIS | input | discharges Y, high during precharge |
+| PRE_N | input | precharges x, low during precharge |
+| Y | output | high once U is high and M or a neighbour output has risen, low while DIS is high |
+| VDD, VSS | supply | 1.2 V and ground |
+
+A cycle runs in this order: U and M low, DIS high, PRE_N low, then PRE_N
+high, DIS low, and U and M applied. During evaluation the inputs only rise.
+
+## Tools
+
+TEWA needs Magic, Netgen, xschem, ngspice, KLayout's Python module
+(`$PYTHON_EXE`), OpenSTA (`sta`), tclsh 8.6 and the IHP SG13G2 kit under
+`$PDK_ROOT`. It also needs `signoff`, the sign-off command installed on the
+machine: it judges DRC, abutment, LVS, extraction, LEF, Liberty, arcs,
+logic, the committed views and the planted faults. Only a last line of
+`SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that
+failed is listed in `signoff/pending`.
+
+## Set-up
+
+    make          # build every view of every cell and update lef/, lib/ and verilog/
+    make check    # everything that CI runs: build, characterise, signoff, tests
+
+`make check` builds into `build/` only and compares the committed views with
+the rebuilt ones. Run `make` and commit its views after you change a cell.
+
+## The tewa command
+
+Start Magic from the project root with TEWA loaded:
+
+    magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc tewa.tcl
+
+This defines `tewa` in Magic's Tcl interpreter. `bin/tewa` runs the same
+interpreter in batch with one command, for example
+`bin/tewa char acla_dyn_x1 -corner ss -temp 125`.
+
+| Command | What it does |
+|---|---|
+| `tewa build CELL` | netlists the schematic, writes GDS and LEF from the layout, calls `signoff extract` (extraction and LVS) and writes the Verilog model |
+| `tewa char CELL -corner C -temp T` | characterises the extracted netlist in one ngspice session and writes `build/lib/C/CELL.lib` |
+| `tewa verilog CELL` | writes the Verilog model with specify delays from the typical Liberty |
+
+`tewa wave`, `tewa gamma`, `tewa retain` and `tewa die` are not built yet
+and stop with an error that names their pending row.
+
+Each run works in its own folder under `build/run` and moves a result into
+place only when it is complete, so a failed run leaves earlier results
+untouched. An unknown cell, a corner that the specification lacks or a
+missing extracted netlist stops the command with a message.
+
+## Characterisation
+
+`tewa char` writes one deck for a cell and corner. It loads the kit's models
+as signoff does (`cornerMOSlv.lib`, `.option klu method=gear reltol=1e-3`),
+runs every arc over the kit's 7 x 7 grid of input slew and load with
+`alter` in a `.control` block, one thread, and measures the waveforms in
+Tcl: 50 % delays, 20 % to 80 % slews, input capacitance as charge over swing,
+leakage in driven states, and switching energy above the final state's
+static current. Dynamic cells start every run with a precharge, and their
+inputs only rise during evaluation.
+
+The Verilog model of a dynamic cell keeps the precharged state of x, so a
+simulation that starts with a precharge has no unknown loops. Its specify
+delays are the typical Liberty's at an input slew of 0.0966 ns and a load of
+0.0234 pF.
+
+## Documents
+
+- `doc/spec.rst`: the cell frame measured from kit cells, the array pin
+  positions, the track plan and the floorplan of acla_dir_x1.
+- `doc/design_review.rst`: the faults found in the plan and what covers each.
+- `signoff/tewa.limits.toml`: the specification's limits (locked).
+- `signoff/pending`: everything not built or not met yet.
+
+## References
+
+- P. Dudek, "An Asynchronous Cellular Logic Network for Trigger-Wave Image
+  Processing on Fine-Grain Massively Parallel Arrays".
+- P. Mroszczyk and P. Dudek, "Trigger-Wave Propagation in Arbitrary Metrics
+  in Asynchronous Cellular Logic Arrays".
+
+The figures of the first paper come from a 0.35 µm process at 2.5 V and are
+context only.
