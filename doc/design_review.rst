@@ -68,7 +68,7 @@ Equations (1) and (2) are those of *An Asynchronous Cellular Logic Network for T
 Second review
 -------------
 
-Three further cases were later raised against the plan by reading it, and none of them was simulated. All three concern the die, which is not built yet, so each row gives the rule that the die's description now carries and the pending row that stands for the case.
+Three further cases were later raised against the plan by reading it. All three concern the die, which is not built yet, so each row gives the rule that the die's description (``doc/die.rst``) now carries and the pending row that stands for the case. C1 was run on two extracted cells with the bench ``coupling`` (``signoff sim signoff/tewa.toml coupling --corner tt``): the waiting cell's Y stepped to 0.49 V when a 6 fF neighbour net rose, and the cell fed by it fired, so the case holds. C2 needs prch_drv_x4 and the loop, which are not drawn, so it was not simulated. C3 holds by the hand calculation in its row.
 
 .. list-table::
    :header-rows: 1
