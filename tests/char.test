@@ -9,6 +9,8 @@ foreach part {common wave liberty char verilog} {
     source [file join $::tewa::root tcl $part.tcl]
 }
 set charRoot $::tewa::root
+set charScratch [file join $charRoot build tests char]
+file mkdir $charScratch
 set charSetup [::tewa::char::setup acla_dyn_x1]
 
 # Write one wrdata file of ramps: each signal is {v0 v1 t0 t1}
@@ -35,7 +37,7 @@ proc charRamps {file signals {stop 6e-9} {count 601}} {
 
 # A fake run folder for a two-pin cell on a 2 x 2 grid
 proc charFolder {arcs outputs} {
-    set folder [file join [temporaryDirectory] charfake]
+    set folder [file join $::charScratch charfake]
     file delete -force $folder
     file mkdir $folder [file join $folder build lef]
     set handle [open [file join $folder build lef t.lef] w]
@@ -195,7 +197,7 @@ test char-measure-8 {a missing ngspice output fails} -body {
 } -returnCodes error -match glob -result {*does not exist*}
 
 test char-simulate-1 {a deck that ngspice rejects fails the run} -body {
-    set folder [file join [temporaryDirectory] charbad]
+    set folder [file join $::charScratch charbad]
     file delete -force $folder
     file mkdir $folder
     set handle [open [file join $folder deck.sp] w]
@@ -213,7 +215,7 @@ test char-run-2 {a corner that the specification lacks is refused} -body {
 } -returnCodes error -match glob -result {unknown corner 'nokit'*}
 
 test char-run-3 {a missing netlist is refused and the Liberty is left alone} -setup {
-    set scratch [file join [temporaryDirectory] charroot]
+    set scratch [file join $::charScratch charroot]
     file delete -force $scratch
     file mkdir [file join $scratch cells acla_dyn_x1] [file join $scratch signoff] [file join $scratch out tt]
     foreach file {acla_dyn_x1.mag char.tcl} {
@@ -238,8 +240,6 @@ test char-run-4 {a temperature that is no number is refused} -body {
     ::tewa::char::run acla_dyn_x1 -corner tt -temp hot
 } -returnCodes error -match glob -result {bad temperature 'hot'*}
 
-foreach folder {charfake charbad charroot} {
-    file delete -force [file join [temporaryDirectory] $folder]
-}
+file delete -force $charScratch
 
 cleanupTests

@@ -10,6 +10,16 @@ foreach part {common wave liberty verilog} {
 }
 set verilogLib [file join $::tewa::root lib tt acla_dyn_x1.lib]
 set verilogModel [file join $::tewa::root cells acla_dyn_x1 model.v]
+set verilogScratch [file join $::tewa::root build tests verilog]
+file mkdir $verilogScratch
+
+proc verilogFile {name text} {
+    set file [file join $::verilogScratch $name]
+    set handle [open $file w]
+    puts -nonewline $handle $text
+    close $handle
+    return $file
+}
 
 test verilog-specify-1 {each specify delay is the typical table entry at 0.0966 ns and 0.0234 pF} -body {
     set text [::tewa::verilog::write acla_dyn_x1 $verilogModel $verilogLib]
@@ -40,17 +50,18 @@ test verilog-specify-2 {the sense of DIS is negative and that of M positive} -bo
 } -result {1 1}
 
 test verilog-specify-3 {a model without its specify marker is refused} -body {
-    set model [makeFile "module acla_dyn_x1 (Y);\nendmodule\n" nomarker.v]
+    set model [verilogFile nomarker.v "module acla_dyn_x1 (Y);\nendmodule\n"]
     ::tewa::verilog::write acla_dyn_x1 $model $verilogLib
 } -returnCodes error -match glob -result {*must hold exactly one //@specify line}
 
 test verilog-specify-4 {a missing Liberty file is refused} -body {
-    ::tewa::verilog::run acla_dyn_x1 -lib [file join [temporaryDirectory] none.lib]
+    ::tewa::verilog::run acla_dyn_x1 -lib [file join $::verilogScratch none.lib]
 } -returnCodes error -match glob -result {cannot write the Verilog model*does not exist}
 
 test verilog-specify-5 {a Liberty file without the cell is refused} -body {
-    set lib [makeFile "library (x) \{\n  nom_voltage : 1.2;\n  nom_temperature : 27;\n\}\n" empty.lib]
+    set lib [verilogFile empty.lib "library (x) \{\n  nom_voltage : 1.2;\n  nom_temperature : 27;\n\}\n"]
     ::tewa::verilog::write acla_dyn_x1 $verilogModel $lib
 } -returnCodes error -match glob -result {*acla_dyn_x1*}
 
+file delete -force $verilogScratch
 cleanupTests

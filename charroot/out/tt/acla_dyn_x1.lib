@@ -1,1 +1,0 @@
-earlier result
