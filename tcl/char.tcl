@@ -84,6 +84,42 @@ proc ::tewa::char::setup {cell} {
     return $setup
 }
 
+# Output of an arc: its own, or the cell's only output
+proc ::tewa::char::arc_output {setup arc} {
+    set outputs [dict get $setup output]
+    if {[dict exists $arc to]} {
+        set output [dict get $arc to]
+        if {$output ni $outputs} {
+            return -code error "arc from [dict get $arc pin] goes to $output, which is not an output"
+        }
+        return $output
+    }
+    if {[llength $outputs] != 1} {
+        return -code error "arc from [dict get $arc pin] must name its output ('to'), as the cell has several"
+    }
+    return [lindex $outputs 0]
+}
+
+# Net that charges an output's load: VDD unless the set-up names an input
+proc ::tewa::char::load_supply {setup output} {
+    if {[dict exists $setup load_supply $output]} {
+        return [dict get $setup load_supply $output]
+    }
+    return VDD
+}
+
+# Function of an output: the single function, or its entry in a dict by output
+proc ::tewa::char::output_function {setup output} {
+    set function [dict get $setup function]
+    if {[llength [dict get $setup output]] == 1} {
+        return $function
+    }
+    if {![dict exists $function $output]} {
+        return -code error "no function for output $output"
+    }
+    return [dict get $function $output]
+}
+
 # Input level of one pin in each phase of a run
 proc ::tewa::char::levels {setup pin side switching {start evaluate}} {
     set pre [expr {[dict exists $setup precharge $pin] ? [dict get $setup precharge $pin] : 0}]
@@ -120,7 +156,7 @@ proc ::tewa::char::deck {cell setup corner temp netlist folder} {
     variable edge_time
     set vdd [dict get $corner vdd]
     set inputs [dict get $setup inputs]
-    set output [dict get $setup output]
+    set outputs [dict get $setup output]
     set models [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models]
 
     # Load the models as signoff does
@@ -141,7 +177,11 @@ proc ::tewa::char::deck {cell setup corner temp netlist folder} {
     foreach pin $inputs {
         lappend lines "V$pin $pin 0 PWL([pwl [levels $setup $pin {} {}] $vdd 0.1])"
     }
-    lappend lines "CL $output 0 1f" "X1 [join $inputs] $output VDD VSS $cell" ".control" "set numdgt=12"
+    foreach name $outputs {
+        lappend lines "CL$name $name 0 1f"
+    }
+    # Tighten the step control rather than the step, so that edges are sampled densely
+    lappend lines "X1 [join $inputs] [join $outputs] VDD VSS $cell" ".control" "set numdgt=12" "option trtol=0.2"
 
     # Timing runs
     variable side_time
@@ -149,6 +189,7 @@ proc ::tewa::char::deck {cell setup corner temp netlist folder} {
     set arcNumber 0
     foreach arc [dict get $setup arcs] {
         set pin [dict get $arc pin]
+        set output [arc_output $setup $arc]
         set switching [concat $pin [expr {[dict exists $arc with] ? [dict get $arc with] : {}}]]
         set start [expr {[dict exists $arc start] ? [dict get $arc start] : "evaluate"}]
         for {set i 0} {$i < [llength $slews]} {incr i} {
@@ -156,16 +197,22 @@ proc ::tewa::char::deck {cell setup corner temp netlist folder} {
             for {set j 0} {$j < [llength $loads]} {incr j} {
                 set load [lindex $loads $j]
 
-                # Give the side inputs time to settle the output into its load
-                set settle [expr {1.0 + 60.0 * $load}]
-                set edge [expr {$side_time + $settle}]
+                # Give the side inputs time to settle the output into its load, where they move it:
+                # a falling output must first rise, and so must a pin that is set before it switches
+                set settle [expr {1.0 + 50.0 * $load}]
+                set moved [expr {[dict get $arc edge] eq "fall" || [dict exists $arc side $pin]}]
+                set edge [expr {$side_time + ($moved ? $settle : 0.3)}]
                 foreach name $inputs {
                     lappend lines "alter @V$name\[pwl\] = \[ [pwl [levels $setup $name [dict get $arc side] $switching $start] $vdd $ramp $edge] \]"
                 }
                 set stop [expr {$edge + $ramp + $settle}]
-                set maximum [expr {($stop - $edge) / 250.0}]
+                # Cap the step near what the fastest output edge needs at this load
+                set maximum [expr {min(($stop - $edge) / 50.0, 0.006 + 0.1 * $load)}]
                 set file a${arcNumber}_${i}_$j
-                lappend lines "alter CL = ${load}p" \
+                foreach name $outputs {
+                    lappend lines "alter CL$name = [expr {$name eq $output ? "${load}p" : "1a"}]"
+                }
+                lappend lines \
                     "tran ${maximum}n ${stop}n 0 ${maximum}n" \
                     "wrdata $file v($pin) v($output) i(VVDD)"
                 dict set plan timing $arcNumber $i $j [dict create file $file stop $stop edge $edge load $load]
@@ -175,26 +222,36 @@ proc ::tewa::char::deck {cell setup corner temp netlist folder} {
     }
 
     # Input capacitance runs, one ramp of each pin in the waiting state
+    foreach name $outputs {
+        lappend lines "alter CL$name = 1f"
+    }
     foreach pin $inputs {
         foreach name $inputs {
             lappend lines "alter @V$name\[pwl\] = \[ [pwl [levels $setup $name {} $pin] $vdd [expr {0.1 / 0.6}]] \]"
         }
-        lappend lines "alter CL = 1f" "tran 0.5p 3n 0 5p" "wrdata c_$pin v($pin) i(V$pin)"
+        lappend lines "tran 0.5p 3n 0 5p" "wrdata c_$pin v($pin) i(V$pin)"
         dict set plan capacitance $pin c_$pin
     }
 
-    # Leakage runs, held 20 ns after the last change
+    # Leakage runs: an operating point with every input at its level in the state, so
+    # that nodes between two off devices settle as they would after microseconds
     set stateNumber 0
     foreach state [dict get $setup leakage] {
         set side [dict get $state set]
         foreach name $inputs {
             set level [levels $setup $name $side {}]
-            if {[dict get $state phase] eq "precharge"} {
-                set level [lrepeat 4 [expr {[dict exists $setup precharge $name] ? [lindex $level 0] : [lindex $level 2]}]]
+            if {[dict get $state phase] eq "precharge" && [dict exists $setup precharge $name]} {
+                set value [lindex $level 0]
+            } else {
+                set value [lindex $level 2]
             }
-            lappend lines "alter @V$name\[pwl\] = \[ [pwl $level $vdd 0.1] \]"
+            lappend lines "alter @V$name\[pwl\] = \[ [pwl [lrepeat 4 $value] $vdd 0.1] \]"
         }
-        lappend lines "tran 10p 22n 0 100p" "wrdata l_$stateNumber v($output) i(VVDD)"
+        set probes [list v(VDD) i(VVDD)]
+        foreach name $inputs {
+            lappend probes v($name) i(V$name)
+        }
+        lappend lines "op" "wrdata l_$stateNumber [join $probes]"
         dict set plan leakage $stateNumber l_$stateNumber
         incr stateNumber
     }
@@ -249,7 +306,7 @@ proc ::tewa::char::measure {cell setup corner temp plan folder} {
     variable loads
     variable edge_time
     set vdd [dict get $corner vdd]
-    set output [dict get $setup output]
+    set outputs [dict get $setup output]
     set inputs [dict get $setup inputs]
     set half [expr {$vdd / 2.0}]
     set low [expr {0.2 * $vdd}]
@@ -258,10 +315,20 @@ proc ::tewa::char::measure {cell setup corner temp plan folder} {
     # Leakage states
     set leakage {}
     set stateNumber 0
+    set sources [concat VDD $inputs]
     foreach state [dict get $setup leakage] {
-        set data [::tewa::wave::read [file join $folder [dict get $plan leakage $stateNumber]] [list y supply]]
-        set current [lindex [dict get $data supply] end]
-        lappend leakage [dict create when [dict get $state when] value [expr {-$current * $vdd * 1e12}]]
+        set names {}
+        foreach source $sources {
+            lappend names v_$source i_$source
+        }
+        set data [::tewa::wave::read [file join $folder [dict get $plan leakage $stateNumber]] $names]
+
+        # Sum the power that every source delivers at the end of the hold
+        set power 0.0
+        foreach source $sources {
+            set power [expr {$power - [lindex [dict get $data v_$source] end] * [lindex [dict get $data i_$source] end]}]
+        }
+        lappend leakage [dict create when [dict get $state when] value [expr {$power * 1e12}]]
         incr stateNumber
     }
 
@@ -271,6 +338,7 @@ proc ::tewa::char::measure {cell setup corner temp plan folder} {
     set arcNumber 0
     foreach arc [dict get $setup arcs] {
         set pin [dict get $arc pin]
+        set output [arc_output $setup $arc]
         set edge [dict get $arc edge]
         set inEdge [expr {[dict get $arc sense] eq "negative_unate" ? ($edge eq "rise" ? "fall" : "rise") : $edge}]
         set delays {}
@@ -295,14 +363,19 @@ proc ::tewa::char::measure {cell setup corner temp plan folder} {
                 set charge [integral $times $supply $start $stop]
                 set static [lindex $supply end]
                 set energy [expr {-($charge - $static * ($stop - $start)) * $vdd}]
+
+                # The supply also stores the load's charge when it pulls the output up
+                if {$edge eq "rise" && [load_supply $setup $output] eq "VDD"} {
+                    set energy [expr {$energy - [lindex $loads $j] * 1e-12 * $vdd * $vdd}]
+                }
                 dict set delays $i,$j [expr {$delay * 1e9}]
                 dict set transitions $i,$j [expr {$transition * 1e9}]
                 dict set energies $i,$j [expr {$energy * 1e12}]
             }
         }
         set key $pin/[dict get $arc sense]
-        set entry [expr {[dict exists $timing $key] ? [dict get $timing $key] : [dict create related_pin $pin timing_sense [dict get $arc sense] timing_type combinational]}]
-        set delayTable [::tewa::liberty::table $slews $loads $delays]
+        set entry [expr {[dict exists $timing $output $key] ? [dict get $timing $output $key] : [dict create related_pin $pin timing_sense [dict get $arc sense] timing_type combinational]}]
+        set delayTable [::tewa::liberty::table $slews $loads $delays signed]
         set transitionTable [::tewa::liberty::table $slews $loads $transitions]
         if {$edge eq "rise"} {
             dict set entry cell_rise $delayTable
@@ -311,10 +384,10 @@ proc ::tewa::char::measure {cell setup corner temp plan folder} {
             dict set entry cell_fall $delayTable
             dict set entry fall_transition $transitionTable
         }
-        dict set timing $key $entry
+        dict set timing $output $key $entry
         set energyTable [::tewa::liberty::table $slews $loads $energies signed]
-        dict set power $pin related_pin $pin
-        dict set power $pin [expr {$edge eq "rise" ? "rise_power" : "fall_power"}] $energyTable
+        dict set power $output $pin related_pin $pin
+        dict set power $output $pin [expr {$edge eq "rise" ? "rise_power" : "fall_power"}] $energyTable
         incr arcNumber
     }
 
@@ -327,8 +400,13 @@ proc ::tewa::char::measure {cell setup corner temp plan folder} {
         set capacitance [expr {abs($charge) / $vdd * 1e12}]
         lappend pins [dict create name $pin direction input capacitance $capacitance]
     }
-    lappend pins [dict create name $output direction output function [dict get $setup function] \
-        timing [dict values $timing] internal_power [dict values $power]]
+    foreach output $outputs {
+        if {![dict exists $timing $output]} {
+            return -code error "$cell output $output has no arc in cells/$cell/char.tcl"
+        }
+        lappend pins [dict create name $output direction output function [output_function $setup $output] \
+            timing [dict values [dict get $timing $output]] internal_power [dict values [dict get $power $output]]]
+    }
 
     set area [area $cell]
     set lib [dict create process [dict get $corner process] voltage $vdd temperature $temp \

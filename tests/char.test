@@ -59,7 +59,7 @@ proc charFolder {arcs outputs} {
         charRamps [file join $folder c_$pin] [list {0 1 2e-9 2.1e-9} {0 -2e-6 2e-9 2.1e-9}] 3e-9
         dict set plan capacitance $pin c_$pin
     }
-    charRamps [file join $folder l_0] [list {0 0 0 1} {-1e-9 -1e-9 0 1}] 22e-9
+    charRamps [file join $folder l_0] [list {1 1 0 1} {-1e-9 -1e-9 0 1} {0 0 0 1} {0 0 0 1} {1 1 0 1} {-1e-10 -1e-10 0 1}] 22e-9
     dict set plan leakage 0 l_0
     return [list $folder $plan]
 }
@@ -159,6 +159,53 @@ test char-measure-6 {input capacitance is charge over swing: 0.1 fC on the ramp 
     set pin [lindex [dict get [lindex [dict get $lib cells] 0] pins] 0]
     format %.4f [expr {[dict get $pin capacitance] * 1e3}]
 } -result 1.9000
+
+test char-measure-leakage {leakage sums every source: 1 nW from VDD and 0.1 nW from E} -body {
+    set lib [charMeasure [list $charArcRise] [list $charRise]]
+    lassign [lindex [dict get [lindex [dict get $lib cells] 0] leakage] 0] when value
+    format "%s %.1f" $when $value
+} -result {E 1100.0}
+
+test char-measure-energy-1 {a rise that VDD pulls up loses the load's CV2: 2 uA for 1 ns less 1 fF at 1 V} -body {
+    set out [lrepeat 2 [lrepeat 2 {{0 1 2e-9 2.1e-9} {0 1 2.3e-9 2.4e-9}}]]
+    lassign [charFolder [list $charArcRise] [list $out]] folder plan
+    foreach i {0 1} {
+        foreach j {0 1} {
+            charRamps [file join $folder a0_${i}_$j] [list {0 1 2e-9 2.1e-9} {0 1 2.3e-9 2.4e-9} {-2e-6 0 3e-9 3e-9}]
+        }
+    }
+    set setup [dict create inputs {A E} output Y function {A} precharge {E 1} evaluate {E 0} \
+        arcs [list $charArcRise] leakage {{when {E} phase precharge set {}}}]
+    set ::tewa::char::slews {0.0186 0.0966}
+    set ::tewa::char::loads {0.001 0.0234}
+    set ::tewa::root $folder
+    try {
+        set lib [::tewa::char::measure t $setup {name tt process tt vdd 1.0} 27 $plan $folder]
+    } finally {
+        set ::tewa::root $::charRoot
+        set ::tewa::char::slews {0.0186 0.0966 0.174 0.3294 0.6408 1.263 2.5074}
+        set ::tewa::char::loads {0.001 0.0234 0.039 0.0648 0.108 0.18 0.3}
+    }
+    set pin [lindex [dict get [lindex [dict get $lib cells] 0] pins] end]
+    format %.4f [lindex [dict get [lindex [dict get $pin internal_power] 0] rise_power] 0 0]
+} -result 0.0010
+
+test char-output-1 {an arc of a two-output cell goes to the output it names} -body {
+    set setup {output {DIS PRE_N} function {DIS PRE PRE_N !PRE}}
+    list [::tewa::char::arc_output $setup {pin PRE to PRE_N}] [::tewa::char::output_function $setup PRE_N]
+} -result {PRE_N !PRE}
+
+test char-output-2 {an arc of a two-output cell that names no output is refused} -body {
+    ::tewa::char::arc_output {output {DIS PRE_N}} {pin PRE}
+} -returnCodes error -match glob -result {*must name its output*}
+
+test char-output-3 {an arc to a pin that is no output is refused} -body {
+    ::tewa::char::arc_output {output {DIS PRE_N}} {pin PRE to Y}
+} -returnCodes error -match glob -result {*goes to Y, which is not an output}
+
+test char-output-4 {a load charged from an input keeps the supply's energy whole} -body {
+    list [::tewa::char::load_supply {load_supply {Y U}} Y] [::tewa::char::load_supply {} P]
+} -result {U VDD}
 
 test char-measure-7 {a garbled ngspice output fails} -body {
     lassign [charFolder [list $charArcRise] [list $charRise]] folder plan

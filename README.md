@@ -28,6 +28,31 @@ DIS during precharge.
 A cycle runs in this order: U and M low, DIS high, PRE_N low, then PRE_N
 high, DIS low, and U and M applied. During evaluation the inputs only rise.
 
+prch_drv_x4 makes that order from one input. DIS follows PRE, PRE_N falls
+only once DIS is high, and PRE_N rises before DIS falls. It is an inverter
+and two cross-coupled NAND2 gates with the drive of the kit's x4 cells.
+
+| Port | Direction | Function |
+|---|---|---|
+| PRE | input | high for precharge |
+| DIS | output | follows PRE |
+| PRE_N | output | complement of PRE, ordered against DIS |
+
+prop_or_kp_x1 is the two-stage propagation gate of the second paper
+(Fig. 3). M1 to M5 pull the NOR node low from the neighbour inputs and the
+marker, the weak keeper M8 holds it high while P is low, M6 clears P during
+precharge and M7 drives P high once NOR has fallen.
+
+| Port | Direction | Function |
+|---|---|---|
+| PN, PE, PW, PS | input | outputs of the four neighbours |
+| M | input | marker |
+| PRE | input | clears P, high during precharge |
+| P | output | high once M or a neighbour output has risen, low while PRE is high |
+
+acla_dyn_x1 is an array cell of width W_A (12 sites). prch_drv_x4
+(21 sites) and prop_or_kp_x1 (14 sites) are row cells.
+
 ## Tools
 
 TEWA needs Magic, Netgen, xschem, ngspice, KLayout's Python module
