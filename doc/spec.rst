@@ -189,8 +189,34 @@ the pin shape, from the left edge):
      - 1.81
 
 YN and YS mirror each other about the cell centre (2.88 µm), and Y and its
-mirror image are two further, distinct columns. acla_dir_x1 keeps YN, YS and
-Y at these positions.
+mirror image are two further, distinct columns.
+
+acla_dir_x1 has its own positions, because its series enables leave no room
+for the pins of acla_dyn_x1. Its YN and YS also mirror each other about the
+centre, and its four link columns are distinct as well. A compact array holds
+one cell type.
+
+.. list-table:: Array pin positions of acla_dir_x1
+   :header-rows: 1
+
+   * - Pin
+     - x (µm)
+     - Mirror image, W_A − x (µm)
+   * - YN
+     - 2.24
+     - 3.52
+   * - YS
+     - 3.52
+     - 2.24
+   * - Y
+     - 0.56
+     - 5.20
+   * - YW
+     - 1.75
+     - 4.01
+   * - YE
+     - 4.00
+     - 1.76
 
 A compact array turns every second row by 180 degrees. A pin at x in a turned
 row appears at W_A − x, and that cell's north and south inputs face the other
@@ -224,14 +250,13 @@ pull-down. Its nmos devices share one diffusion strip, in this order from the
 left (a bar marks a contacted strip, a dot an uncontacted node between two
 series gates):
 
-    \|x\| M \|VSS\| CW · YW \|x\| YN · CN \|VSS\| CS · YS \|x\| YE · CE \|VSS\| DIS \|Y\|
+    \|Y\| DIS \|VSS\| CW · YW \|x\| YN · CN \|VSS\| CS · YS \|x\| YE · CE \|VSS\| M \|x\|
 
-All nmos devices are 0.15 µm wide except Mdis (0.72 µm), and all gates are
-0.13 µm long. With the contacted pitch of acla_dyn_x1 (a gate 0.14 µm from
-each contact) and 0.18 µm between the gates of a series pair, the strip is
-4.96 µm long, which leaves 0.40 µm at each side of W_A. The ten gate pins
-do not fit in one row at the pitch of a series pair, so the gates next to a
-contacted x or Y strip (M, YW, YN, YS, YE) take the pin row of acla_dyn_x1
-and the enable gates and DIS a second row above it. The pmos devices (Mpre
-with 4.48 µm in shorter fingers, and Mx with 0.30 µm) sit in the pmos band
-as in acla_dyn_x1.
+All nmos devices are 0.15 µm wide except Mdis (0.70 µm), and all gates are
+0.13 µm long. With a gate 0.14 µm from each contact and 0.18 µm between the
+gates of a series pair, the strip is 4.96 µm long, which leaves 0.44 µm and
+0.36 µm at the sides of W_A. The ten gate pins do not fit in one row at the
+pitch of a series pair, so they alternate between two rows, 0.18 µm apart.
+The pmos band holds Mx (0.30 µm) above the Y strip at the left, and Mpre
+(3.84 µm in six fingers) to its right, which leaves room for the Metal1
+strap that joins x to the gate of Mx.

@@ -170,7 +170,7 @@ proc ::tewa::char::deck {cell setup corner temp netlist folder} {
     set lines [list "* $cell characterisation, [dict get $corner name] corner, $temp C" \
         ".lib \"[file join $models cornerMOSlv.lib]\" mos_[dict get $corner process]" \
         ".include \"$netlist\"" \
-        ".option klu method=gear reltol=1e-3" \
+        ".option klu method=gear reltol=1e-3 trtol=0.05" \
         ".temp $temp" \
         "VVDD VDD 0 $vdd" \
         "VVSS VSS 0 0"]
@@ -180,8 +180,7 @@ proc ::tewa::char::deck {cell setup corner temp netlist folder} {
     foreach name $outputs {
         lappend lines "CL$name $name 0 1f"
     }
-    # Tighten the step control rather than the step, so that edges are sampled densely
-    lappend lines "X1 [join $inputs] [join $outputs] VDD VSS $cell" ".control" "set numdgt=12" "option trtol=0.2"
+    lappend lines "X1 [join $inputs] [join $outputs] VDD VSS $cell" ".control" "set numdgt=12"
 
     # Timing runs
     variable side_time
@@ -202,13 +201,14 @@ proc ::tewa::char::deck {cell setup corner temp netlist folder} {
                 set settle [expr {1.0 + 50.0 * $load}]
                 set moved [expr {[dict get $arc edge] eq "fall" || [dict exists $arc side $pin]}]
                 set edge [expr {$side_time + ($moved ? $settle : 0.3)}]
+                set stop [expr {$edge + $ramp + $settle}]
+                # Cap the step near what the fastest output edge needs at this load
+                set maximum [expr {min(($stop - $edge) / 50.0, 0.02 + 0.1 * $load)}]
+                set file a${arcNumber}_${i}_$j
+
                 foreach name $inputs {
                     lappend lines "alter @V$name\[pwl\] = \[ [pwl [levels $setup $name [dict get $arc side] $switching $start] $vdd $ramp $edge] \]"
                 }
-                set stop [expr {$edge + $ramp + $settle}]
-                # Cap the step near what the fastest output edge needs at this load
-                set maximum [expr {min(($stop - $edge) / 50.0, 0.006 + 0.1 * $load)}]
-                set file a${arcNumber}_${i}_$j
                 foreach name $outputs {
                     lappend lines "alter CL$name = [expr {$name eq $output ? "${load}p" : "1a"}]"
                 }
@@ -218,10 +218,20 @@ proc ::tewa::char::deck {cell setup corner temp netlist folder} {
                 dict set plan timing $arcNumber $i $j [dict create file $file stop $stop edge $edge load $load]
             }
         }
+
+        # Static supply current of the arc's final state, an operating point
+        lappend lines "reset"
+        foreach name $inputs {
+            set level [levels $setup $name [dict get $arc side] $switching $start]
+            lappend lines "alter @V$name\[pwl\] = \[ [pwl [lrepeat 4 [lindex $level 3]] $vdd 0.1] \]"
+        }
+        lappend lines "op" "wrdata s_$arcNumber v(VDD) i(VVDD)"
+        dict set plan static $arcNumber s_$arcNumber
         incr arcNumber
     }
 
     # Input capacitance runs, one ramp of each pin in the waiting state
+    lappend lines "reset"
     foreach name $outputs {
         lappend lines "alter CL$name = 1f"
     }
@@ -275,6 +285,8 @@ proc ::tewa::char::simulate {folder} {
     if {$status || [regexp -line {^\s*(Error|ERROR)\b.*$} $text line]} {
         return -code error "ngspice failed in $folder:\n[::tewa::tail_of $log 15]"
     }
+    # A run that its stop condition ended reports a pause, which is expected
+    set text [regsub -all -line {^doAnalyses: pause requested$} $text {}]
     if {[regexp -nocase -line {(doAnalyses|timestep too small|singular matrix).*$} $text line]} {
         return -code error "ngspice could not finish a run in $folder: $line"
     }
@@ -344,6 +356,7 @@ proc ::tewa::char::measure {cell setup corner temp plan folder} {
         set delays {}
         set transitions {}
         set energies {}
+        set static [lindex [dict get [::tewa::wave::read [file join $folder [dict get $plan static $arcNumber]] {vdd supply}] supply] end]
         for {set i 0} {$i < [llength $slews]} {incr i} {
             for {set j 0} {$j < [llength $loads]} {incr j} {
                 set point [dict get $plan timing $arcNumber $i $j]
@@ -357,11 +370,10 @@ proc ::tewa::char::measure {cell setup corner temp plan folder} {
                 } message]} {
                     return -code error "$cell arc $pin, slew [lindex $slews $i] ns, load [lindex $loads $j] pF: $message"
                 }
-                set stop [expr {[dict get $point stop] * 1e-9}]
                 # Count only what the edge draws above the final state's static current
                 set supply [dict get $data supply]
+                set stop [lindex $times end]
                 set charge [integral $times $supply $start $stop]
-                set static [lindex $supply end]
                 set energy [expr {-($charge - $static * ($stop - $start)) * $vdd}]
 
                 # The supply also stores the load's charge when it pulls the output up

@@ -11,8 +11,8 @@ module prch_drv_x4 (PRE, DIS, PRE_N);
   assign PRE_N = !PRE;
 
   specify
-    (PRE +=> DIS) = (0.1325, 0.1500);
-    (PRE -=> PRE_N) = (0.0716, 0.1739);
+    (PRE +=> DIS) = (0.1324, 0.1499);
+    (PRE -=> PRE_N) = (0.0717, 0.1737);
   endspecify
 endmodule
 `endcelldefine

@@ -18,11 +18,11 @@ module prop_or_kp_x1 (PN, PE, PW, PS, M, PRE, P);
 
   specify
     (PN +=> P) = (0.5253, 0.5253);
-    (PE +=> P) = (0.5241, 0.5241);
+    (PE +=> P) = (0.5240, 0.5240);
     (PW +=> P) = (0.5251, 0.5251);
     (PS +=> P) = (0.5259, 0.5259);
     (M +=> P) = (0.5251, 0.5251);
-    (PRE -=> P) = (0.3489, 0.0558);
+    (PRE -=> P) = (0.3492, 0.0560);
   endspecify
 endmodule
 `endcelldefine

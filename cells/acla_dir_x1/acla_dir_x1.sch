@@ -1,0 +1,166 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {Dynamic cell with direction enables: x pull-downs in series with CN, CE, CW and CS} -40 -320 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 -200 0 0 {name=Mpre
+l=0.13u
+w=3.84u
+ng=6
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 220 -170 0 0 {name=l1 sig_type=std_logic lab=x}
+C {lab_pin.sym} 180 -200 0 0 {name=l2 sig_type=std_logic lab=PRE_N}
+C {lab_pin.sym} 220 -230 0 0 {name=l3 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 220 -200 0 1 {name=l4 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 -200 0 0 {name=Mx
+l=0.13u
+w=0.30u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1420 -170 0 0 {name=l5 sig_type=std_logic lab=Y}
+C {lab_pin.sym} 1380 -200 0 0 {name=l6 sig_type=std_logic lab=x}
+C {lab_pin.sym} 1420 -230 0 0 {name=l7 sig_type=std_logic lab=U}
+C {lab_pin.sym} 1420 -200 0 1 {name=l8 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 100 0 0 {name=Mm
+l=0.13u
+w=0.15u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 20 70 0 0 {name=l9 sig_type=std_logic lab=x}
+C {lab_pin.sym} -20 100 0 0 {name=l10 sig_type=std_logic lab=M}
+C {lab_pin.sym} 20 130 0 0 {name=l11 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 20 100 0 1 {name=l12 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 100 0 0 {name=MN
+l=0.13u
+w=0.15u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 220 70 0 0 {name=l13 sig_type=std_logic lab=x}
+C {lab_pin.sym} 180 100 0 0 {name=l14 sig_type=std_logic lab=YN}
+C {lab_pin.sym} 220 130 0 0 {name=l15 sig_type=std_logic lab=nN}
+C {lab_pin.sym} 220 100 0 1 {name=l16 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 250 0 0 {name=MCN
+l=0.13u
+w=0.15u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 220 220 0 0 {name=l17 sig_type=std_logic lab=nN}
+C {lab_pin.sym} 180 250 0 0 {name=l18 sig_type=std_logic lab=CN}
+C {lab_pin.sym} 220 280 0 0 {name=l19 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 220 250 0 1 {name=l20 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 100 0 0 {name=ME
+l=0.13u
+w=0.15u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 420 70 0 0 {name=l21 sig_type=std_logic lab=x}
+C {lab_pin.sym} 380 100 0 0 {name=l22 sig_type=std_logic lab=YE}
+C {lab_pin.sym} 420 130 0 0 {name=l23 sig_type=std_logic lab=nE}
+C {lab_pin.sym} 420 100 0 1 {name=l24 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 250 0 0 {name=MCE
+l=0.13u
+w=0.15u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 420 220 0 0 {name=l25 sig_type=std_logic lab=nE}
+C {lab_pin.sym} 380 250 0 0 {name=l26 sig_type=std_logic lab=CE}
+C {lab_pin.sym} 420 280 0 0 {name=l27 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 420 250 0 1 {name=l28 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 100 0 0 {name=MW
+l=0.13u
+w=0.15u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 620 70 0 0 {name=l29 sig_type=std_logic lab=x}
+C {lab_pin.sym} 580 100 0 0 {name=l30 sig_type=std_logic lab=YW}
+C {lab_pin.sym} 620 130 0 0 {name=l31 sig_type=std_logic lab=nW}
+C {lab_pin.sym} 620 100 0 1 {name=l32 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 250 0 0 {name=MCW
+l=0.13u
+w=0.15u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 620 220 0 0 {name=l33 sig_type=std_logic lab=nW}
+C {lab_pin.sym} 580 250 0 0 {name=l34 sig_type=std_logic lab=CW}
+C {lab_pin.sym} 620 280 0 0 {name=l35 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 620 250 0 1 {name=l36 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 100 0 0 {name=MS
+l=0.13u
+w=0.15u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 820 70 0 0 {name=l37 sig_type=std_logic lab=x}
+C {lab_pin.sym} 780 100 0 0 {name=l38 sig_type=std_logic lab=YS}
+C {lab_pin.sym} 820 130 0 0 {name=l39 sig_type=std_logic lab=nS}
+C {lab_pin.sym} 820 100 0 1 {name=l40 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 250 0 0 {name=MCS
+l=0.13u
+w=0.15u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 820 220 0 0 {name=l41 sig_type=std_logic lab=nS}
+C {lab_pin.sym} 780 250 0 0 {name=l42 sig_type=std_logic lab=CS}
+C {lab_pin.sym} 820 280 0 0 {name=l43 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 820 250 0 1 {name=l44 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 100 0 0 {name=Mdis
+l=0.13u
+w=0.70u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1420 70 0 0 {name=l45 sig_type=std_logic lab=Y}
+C {lab_pin.sym} 1380 100 0 0 {name=l46 sig_type=std_logic lab=DIS}
+C {lab_pin.sym} 1420 130 0 0 {name=l47 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1420 100 0 1 {name=l48 sig_type=std_logic lab=VSS}
+C {ipin.sym} -300 -300 0 0 {name=p1 lab=U}
+C {ipin.sym} -300 -270 0 0 {name=p2 lab=M}
+C {ipin.sym} -300 -240 0 0 {name=p3 lab=YN}
+C {ipin.sym} -300 -210 0 0 {name=p4 lab=YE}
+C {ipin.sym} -300 -180 0 0 {name=p5 lab=YW}
+C {ipin.sym} -300 -150 0 0 {name=p6 lab=YS}
+C {ipin.sym} -300 -120 0 0 {name=p7 lab=CN}
+C {ipin.sym} -300 -90 0 0 {name=p8 lab=CE}
+C {ipin.sym} -300 -60 0 0 {name=p9 lab=CW}
+C {ipin.sym} -300 -30 0 0 {name=p10 lab=CS}
+C {ipin.sym} -300 0 0 0 {name=p11 lab=DIS}
+C {ipin.sym} -300 30 0 0 {name=p12 lab=PRE_N}
+C {opin.sym} 1600 0 0 0 {name=p13 lab=Y}
+C {iopin.sym} -300 80 0 1 {name=p14 lab=VDD}
+C {iopin.sym} -300 110 0 1 {name=p15 lab=VSS}

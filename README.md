@@ -50,8 +50,13 @@ precharge and M7 drives P high once NOR has fallen.
 | PRE | input | clears P, high during precharge |
 | P | output | high once M or a neighbour output has risen, low while PRE is high |
 
-acla_dyn_x1 is an array cell of width W_A (12 sites). prch_drv_x4
-(21 sites) and prop_or_kp_x1 (14 sites) are row cells.
+acla_dir_x1 is acla_dyn_x1 with an enable in series with each neighbour
+pull-down (Fig. 6b of the first paper). Its ports are those of acla_dyn_x1
+and CN, CE, CW and CS, and a neighbour input counts only while its enable
+is high.
+
+acla_dyn_x1 and acla_dir_x1 are array cells of width W_A (12 sites).
+prch_drv_x4 (21 sites) and prop_or_kp_x1 (14 sites) are row cells.
 
 ## Tools
 
