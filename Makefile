@@ -28,6 +28,7 @@ views: build
 	cp $(CELLS:%=build/lef/%.lef) lef/
 	for corner in $(CORNERS); do cp $(CELLS:%=build/lib/$$corner/%.lib) lib/$$corner/ || exit 1; done
 	cp $(CELLS:%=build/verilog/%.v) verilog/
+	cp build/doc/areas.rst doc/areas.rst
 
 build: $(addprefix build.,$(CELLS))
 

@@ -3,7 +3,7 @@
 namespace eval ::tewa {}
 set ::tewa::root [file dirname [file normalize [info script]]]
 
-foreach part {common wave liberty build char verilog} {
+foreach part {common wave liberty areas retention build char verilog retain} {
     source [file join $::tewa::root tcl $part.tcl]
 }
 unset part
@@ -18,7 +18,8 @@ proc tewa {args} {
         build   { return [::tewa::build::run {*}$args] }
         char    { return [::tewa::char::run {*}$args] }
         verilog { return [::tewa::verilog::run {*}$args] }
-        wave - gamma - retain - die {
+        retain  { return [::tewa::retain::run {*}$args] }
+        wave - gamma - die {
             return -code error "tewa $command is not built yet (pending row command:tewa_$command)"
         }
         default {

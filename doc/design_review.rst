@@ -16,12 +16,12 @@ An independent review of the TEWA plan found the faults below by working through
      - The retention bench held every input low. With U at 0 V, Mx has no source and Y cannot rise, and neighbour inputs held at 0 V break the loop through the neighbours. At tt 125 C a cell with a 4 um Mpre, a 1 um Mdis and 0.15 um elsewhere lasts the whole 1 ms window in that state, but it fires after 0.91 us once U is high and its neighbour inputs follow its own Y.
      - High
      - Each cell is held in evaluation with U high, M low, the enables on and every neighbour input tied to the cell's Y. A false trigger is x below VDD/2 or Y above VDD/2.
-     - The retention bench (``tewa:spec:retention_acla_dyn_x1`` and the other retention rows, pending). A unit test that a cell with its neighbour inputs at 0 V is not picked as the worst state is written with the bench and is pending with it.
+     - The bench ``retention`` (signoff's spec rows ``retention_*``) and the unit tests ``retention-state-1`` to ``retention-state-3``, which check that the bench ties each cell's neighbour inputs to its own output. acla_dyn_x1 and acla_dir_x1 miss the limit at 125 C and stay pending with their figures (Retention, Sizing attempts).
    * - R2
      - At 125 C the ratio of pmos to nmos off current is 0.75 at tt, 1.28 at ss and 1.24 at ff, but 8.8 at sf and 0.094 at fs. A cell balanced at ff fires on Y after about 2 us at sf and on x after about 0.5 us at fs.
      - High
      - Corners sf and fs are added at 1.2 V and 125 C, without Liberty, and retention is judged at all five corners.
-     - Corners sf and fs are in the specification's corner list now. The retention rows at those corners are pending.
+     - The retention rows run at all five corners. prop_or_kp_x1 failed at sf 125 C until M7 was narrowed to 0.15 um, and now holds everywhere.
    * - R3
      - Iterated as written, equation (1) never settles on a 1 x 3 object marked in the middle, which goes 010, 101, 010 and so on. It also lets a marker on a pixel with u = 0 seed its neighbours, which the cell cannot do.
      - High
@@ -68,7 +68,7 @@ Equations (1) and (2) are those of *An Asynchronous Cellular Logic Network for T
 Second review
 -------------
 
-Three further cases were later raised against the plan by reading it. All three concern the die, which is not built yet, so each row gives the rule that the die's description (``doc/die.rst``) now carries and the pending row that stands for the case. C1 was run on two extracted cells with the bench ``coupling`` (``signoff sim signoff/tewa.toml coupling --corner tt``): the waiting cell's Y stepped to 0.49 V when a 6 fF neighbour net rose, and the cell fed by it fired, so the case holds. C2 needs prch_drv_x4 and the loop, which are not drawn, so it was not simulated. C3 holds by the hand calculation in its row.
+Three further cases were later raised against the plan by reading it. All three concern the die, which is not built yet, so each row gives the rule that the die's description (Shuttle die, Rules for the die) now carries and the pending row that stands for the case. C1 was run on two extracted cells with the bench ``coupling`` (``signoff sim signoff/tewa.toml coupling --corner tt``): the waiting cell's Y stepped to 0.49 V when a 6 fF neighbour net rose, and the cell fed by it fired, so the case holds. C2 needs prch_drv_x4 and the loop, which are not drawn, so it was not simulated. C3 holds by the hand calculation in its row.
 
 .. list-table::
    :header-rows: 1

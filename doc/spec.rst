@@ -260,3 +260,16 @@ pitch of a series pair, so they alternate between two rows, 0.18 µm apart.
 The pmos band holds Mx (0.30 µm) above the Y strip at the left, and Mpre
 (3.84 µm in six fingers) to its right, which leaves room for the Metal1
 strap that joins x to the gate of Mx.
+
+Diffusion areas
+---------------
+
+The table gives the n and p diffusion on each dynamic node, measured from the
+layout: `tewa build` sums the drain and source areas that Magic's extraction
+gives the devices on the node. On x the p diffusion of Mpre outweighs the n
+diffusion of the pull-downs, and on Y the n diffusion of Mdis outweighs the p
+diffusion of Mx, so the junction leakage pulls x up and Y down, as the first
+paper argues for its photocurrents (Section III). On NOR the n diffusion is
+larger, which the keeper M8 overrides.
+
+.. include:: areas.rst

@@ -24,6 +24,9 @@ proc ::tewa::build::run {args} {
     ::tewa::publish [file join $folder $cell.lef] [::tewa::path build lef $cell.lef]
     extract $cell $folder
 
+    # Report the diffusion areas of the dynamic nodes
+    report_areas $cell $folder
+
     # Write the Verilog model once a typical Liberty exists
     if {[file exists [::tewa::path lib tt $cell.lib]]} {
         ::tewa::verilog::run $cell
@@ -111,3 +114,21 @@ proc ::tewa::build::extract {cell folder} {
     }
     ::tewa::say "extracted $cell (build/extracted/$cell.spice)"
 }
+
+proc ::tewa::build::report_areas {cell folder} {
+    set setup [::tewa::char::setup $cell]
+    if {![dict exists $setup dynamic]} {
+        return
+    }
+    set areas [::tewa::areas::measure [::tewa::path build extracted $cell.spice] [dict get $setup dynamic]]
+    set handle [open [file join $folder $cell.areas] w]
+    dict for {node area} $areas {
+        puts $handle [list $cell $node [dict get $area n] [dict get $area p]]
+        ::tewa::say [format "%s node %s: n diffusion %.4f um2, p diffusion %.4f um2" $cell $node [dict get $area n] [dict get $area p]]
+    }
+    close $handle
+    ::tewa::publish [file join $folder $cell.areas] [::tewa::path build areas $cell.areas]
+    file mkdir [::tewa::path build doc]
+    ::tewa::areas::document [glob -directory [::tewa::path build areas] *.areas] [::tewa::path build doc areas.rst]
+}
+

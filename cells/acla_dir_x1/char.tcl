@@ -6,6 +6,7 @@ dict create \
     inputs {U M YN YE YW YS CN CE CW CS DIS PRE_N} \
     output Y \
     load_supply {Y U} \
+    dynamic {x Y} \
     function {!DIS & U & (M | (YN & CN) | (YE & CE) | (YW & CW) | (YS & CS))} \
     precharge {DIS 1 PRE_N 0} \
     evaluate {DIS 0 PRE_N 1} \

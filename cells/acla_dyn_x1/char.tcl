@@ -7,6 +7,7 @@ dict create \
     inputs {U M YN YE YW YS DIS PRE_N} \
     output Y \
     load_supply {Y U} \
+    dynamic {x Y} \
     function {!DIS & U & (M | YN | YE | YW | YS)} \
     precharge {DIS 1 PRE_N 0} \
     evaluate {DIS 0 PRE_N 1} \

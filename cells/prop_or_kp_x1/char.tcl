@@ -4,6 +4,7 @@
 dict create \
     inputs {PN PE PW PS M PRE} \
     output P \
+    dynamic {NOR P} \
     function {!PRE & (PN | PE | PW | PS | M)} \
     precharge {PRE 1} \
     evaluate {PRE 0} \

@@ -15,7 +15,9 @@ rect 421 48 655 126
 rect 216 208 303 223
 rect 216 208 246 238
 rect 273 208 303 238
-rect 472 208 553 238
+rect 472 208 559 223
+rect 472 208 502 238
+rect 529 208 559 238
 << psubdiff >>
 rect 0 -15 672 15
 << nsubdiff >>
@@ -38,10 +40,10 @@ rect 608 30 621 157
 rect 455 144 650 157
 rect 620 136 650 166
 rect 253 190 266 291
-rect 253 278 553 291
-rect 523 276 553 306
-rect 506 175 519 256
-rect 375 175 519 188
+rect 253 278 559 291
+rect 529 276 559 306
+rect 509 175 522 256
+rect 375 175 522 188
 rect 345 174 375 204
 << ndcontact >>
 rect 58 55 74 71
@@ -63,7 +65,7 @@ rect 632 89 648 105
 rect 223 215 239 231
 rect 280 215 296 231
 rect 479 215 495 231
-rect 530 215 546 231
+rect 536 215 552 231
 << polycont >>
 rect 95 133 111 149
 rect 169 133 185 149
@@ -71,7 +73,7 @@ rect 243 133 259 149
 rect 317 133 333 149
 rect 391 133 407 149
 rect 627 143 643 159
-rect 530 283 546 299
+rect 536 283 552 299
 rect 352 181 368 197
 << psubstratepcontact >>
 rect 16 -8 32 8
@@ -120,8 +122,8 @@ rect 280 176 373 202
 rect 479 50 495 192
 rect 581 50 597 192
 rect 479 176 597 192
-rect 530 176 546 304
-rect 527 240 549 304
+rect 536 176 552 304
+rect 533 240 555 304
 rect 223 210 239 356
 rect 479 210 495 356
 rect 89 128 119 158
@@ -143,7 +145,7 @@ flabel metal1 89 128 119 158 0 FreeSans 0 0 0 0 M
 port 5 nsew signal input
 flabel metal1 620 136 650 166 0 FreeSans 0 0 0 0 PRE
 port 6 nsew signal input
-flabel metal1 527 240 549 304 0 FreeSans 0 0 0 0 P
+flabel metal1 533 240 555 304 0 FreeSans 0 0 0 0 P
 port 7 nsew signal output
 flabel metal1 0 356 672 400 0 FreeSans 0 0 0 0 VDD
 port 8 nsew power bidirectional

@@ -79,7 +79,7 @@ C {lab_pin.sym} 1020 130 0 0 {name=l23 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1020 100 0 1 {name=l24 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -100 0 0 {name=M7
 l=0.13u
-w=0.30u
+w=0.15u
 ng=1
 m=1
 model=sg13_lv_pmos

@@ -1,0 +1,19 @@
+* Retention of the precharged state at 125 C and below
+VVDD VDD 0 {vdd}
+
+* precharge until 1 ns, then evaluation with U high and no marker
+VDIS DIS 0 PWL(0 {vdd} 1n {vdd} 1.05n 0)
+VPRE_N PRE_N 0 PWL(0 0 1n 0 1.05n {vdd})
+VU U 0 PWL(0 0 1.2n 0 1.25n {vdd})
+
+* each cell's neighbour inputs follow its own output, enables on
+XDYN U 0 YD YD YD YD DIS PRE_N YD VDD 0 acla_dyn_x1
+XDIR U 0 YR YR YR YR VDD VDD VDD VDD DIS PRE_N YR VDD 0 acla_dir_x1
+XKP PK PK PK PK 0 DIS PK VDD 0 prop_or_kp_x1
+
+.control
+set numdgt=8
+tran 10n 1.0011m 0 0.5u
+wrdata retention.dat v(xdyn.x) v(yd) v(xdir.x) v(yr) v(xkp.nor) v(pk)
+.endc
+.end

@@ -61,8 +61,8 @@ prch_drv_x4 (21 sites) and prop_or_kp_x1 (14 sites) are row cells.
 ## Tools
 
 TEWA needs Magic, Netgen, xschem, ngspice, KLayout's Python module
-(`$PYTHON_EXE`), OpenSTA (`sta`), tclsh 8.6 and the IHP SG13G2 kit under
-`$PDK_ROOT`. It also needs `signoff`, the sign-off command installed on the
+(`$PYTHON_EXE`), OpenSTA (`sta`), tclsh 8.6, gnuplot (for the plots of
+`tewa retain`) and the IHP SG13G2 kit under `$PDK_ROOT`. It also needs `signoff`, the sign-off command installed on the
 machine: it judges DRC, abutment, LVS, extraction, LEF, Liberty, arcs,
 logic, the committed views and the planted faults. Only a last line of
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that
@@ -91,9 +91,12 @@ interpreter in batch with one command, for example
 | `tewa build CELL` | netlists the schematic, writes GDS and LEF from the layout, calls `signoff extract` (extraction and LVS) and writes the Verilog model |
 | `tewa char CELL -corner C -temp T` | characterises the extracted netlist in one ngspice session and writes `build/lib/C/CELL.lib` |
 | `tewa verilog CELL` | writes the Verilog model with specify delays from the typical Liberty |
+| `tewa retain -temps {-40 27 125}` | runs the retention bench at every corner and writes `build/retain/retention.md` and a plot of x and Y against time at 125 C for each corner |
 
-`tewa wave`, `tewa gamma`, `tewa retain` and `tewa die` are not built yet
-and stop with an error that names their pending row.
+`tewa build` also reports the n and p diffusion area on each dynamic node,
+and writes the table that `doc/spec.rst` includes. `tewa wave`, `tewa gamma`
+and `tewa die` are not built yet and stop with an error that names their
+pending row.
 
 Each run works in its own folder under `build/run` and moves a result into
 place only when it is complete, so a failed run leaves earlier results
@@ -121,6 +124,8 @@ delays are the typical Liberty's at an input slew of 0.0966 ns and a load of
 - `doc/spec.rst`: the cell frame measured from kit cells, the array pin
   positions, the track plan and the floorplan of acla_dir_x1.
 - `doc/design_review.rst`: the faults found in the plan and what covers each.
+- `doc/retention.rst`: how long each dynamic cell holds its state, and the
+  sizing attempts for the cells that miss the specification.
 - `signoff/tewa.limits.toml`: the specification's limits (locked).
 - `signoff/pending`: everything not built or not met yet.
 
