@@ -17,16 +17,7 @@ proc ::tewa::char::run {args} {
         return -code error $usage
     }
     set args [lassign $args cell]
-    set options [dict create -corner {} -temp {} -out build/lib]
-    if {[llength $args] % 2} {
-        return -code error $usage
-    }
-    foreach {key value} $args {
-        if {![dict exists $options $key]} {
-            return -code error "unknown option '$key'; $usage"
-        }
-        dict set options $key $value
-    }
+    set options [::tewa::options $usage {-corner {} -temp {} -out build/lib} $args]
     ::tewa::cell_check $cell
     set cornerName [dict get $options -corner]
     if {$cornerName eq {}} {

@@ -14,6 +14,21 @@ proc ::tewa::say {text} {
     flush stdout
 }
 
+# Read -key value options over their defaults
+proc ::tewa::options {usage defaults arguments} {
+    if {[llength $arguments] % 2} {
+        return -code error $usage
+    }
+    set options $defaults
+    foreach {key value} $arguments {
+        if {![dict exists $options $key]} {
+            return -code error "unknown option '$key'; $usage"
+        }
+        dict set options $key $value
+    }
+    return $options
+}
+
 # Check a cell name against the drawn cells
 proc ::tewa::cell_check {cell} {
     if {![regexp {^[a-z][a-z0-9_]*$} $cell]} {

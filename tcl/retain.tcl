@@ -6,16 +6,7 @@ namespace eval ::tewa::retain {
 
 proc ::tewa::retain::run {args} {
     set usage "usage: tewa retain ?-temps {T ...}? ?-corners {C ...}?"
-    set options [dict create -temps {-40 27 125} -corners {}]
-    if {[llength $args] % 2} {
-        return -code error $usage
-    }
-    foreach {key value} $args {
-        if {![dict exists $options $key]} {
-            return -code error "unknown option '$key'; $usage"
-        }
-        dict set options $key $value
-    }
+    set options [::tewa::options $usage {-temps {-40 27 125} -corners {}} $args]
     set temps [dict get $options -temps]
     if {[llength $temps] == 0} {
         return -code error "no temperature given; $usage"

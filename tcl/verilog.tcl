@@ -9,17 +9,12 @@ namespace eval ::tewa::verilog {
 proc ::tewa::verilog::run {args} {
     set usage "usage: tewa verilog CELL ?-lib FILE?"
     set args [lassign $args cell]
-    if {$cell eq {} || [llength $args] % 2} {
+    if {$cell eq {}} {
         return -code error $usage
     }
     ::tewa::cell_check $cell
-    set libFile [::tewa::path lib tt $cell.lib]
-    foreach {key value} $args {
-        switch -- $key {
-            -lib { set libFile $value }
-            default { return -code error "unknown option '$key'; $usage" }
-        }
-    }
+    set options [::tewa::options $usage [list -lib [::tewa::path lib tt $cell.lib]] $args]
+    set libFile [dict get $options -lib]
     set model [::tewa::path cells $cell model.v]
     foreach file [list $model $libFile] {
         if {![file exists $file]} {

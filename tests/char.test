@@ -53,6 +53,12 @@ proc charFolder {arcs outputs} {
                 dict set plan timing $arcNumber $i $j [dict create file $file stop 6 edge 2 load 0.001]
             }
         }
+
+        # The final state's operating point draws nothing from VDD
+        set handle [open [file join $folder s_$arcNumber] w]
+        puts $handle " 1.0 1.0 1.0 0.0"
+        close $handle
+        dict set plan static $arcNumber s_$arcNumber
         incr arcNumber
     }
     foreach pin {A E} {
@@ -206,6 +212,32 @@ test char-output-3 {an arc to a pin that is no output is refused} -body {
 test char-output-4 {a load charged from an input keeps the supply's energy whole} -body {
     list [::tewa::char::load_supply {load_supply {Y U}} Y] [::tewa::char::load_supply {} P]
 } -result {U VDD}
+
+test char-measure-energy-2 {the final state's static current is not counted: 2 uA for 1 ns over a static 1 uA, at 1 V} -body {
+    lassign [charFolder [list $charArcFall] [list $charFall]] folder plan
+    foreach i {0 1} {
+        foreach j {0 1} {
+            charRamps [file join $folder a0_${i}_$j] [list {1 0 2e-9 2.1e-9} {1 0 2.1e-9 2.2e-9} {-2e-6 -1e-6 3e-9 3e-9}]
+        }
+    }
+    set handle [open [file join $folder s_0] w]
+    puts $handle " 1.0 1.0 1.0 -1e-6"
+    close $handle
+    set setup [dict create inputs {A E} output Y function {A} precharge {E 1} evaluate {E 0} \
+        arcs [list $charArcFall] leakage {{when {E} phase precharge set {}}}]
+    set ::tewa::char::slews {0.0186 0.0966}
+    set ::tewa::char::loads {0.001 0.0234}
+    set ::tewa::root $folder
+    try {
+        set lib [::tewa::char::measure t $setup {name tt process tt vdd 1.0} 27 $plan $folder]
+    } finally {
+        set ::tewa::root $::charRoot
+        set ::tewa::char::slews {0.0186 0.0966 0.174 0.3294 0.6408 1.263 2.5074}
+        set ::tewa::char::loads {0.001 0.0234 0.039 0.0648 0.108 0.18 0.3}
+    }
+    set pin [lindex [dict get [lindex [dict get $lib cells] 0] pins] end]
+    format %.4f [lindex [dict get [lindex [dict get $pin internal_power] 0] fall_power] 1 1]
+} -result 0.0010
 
 test char-measure-7 {a garbled ngspice output fails} -body {
     lassign [charFolder [list $charArcRise] [list $charRise]] folder plan
