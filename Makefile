@@ -64,12 +64,13 @@ pending:
 	@echo "== open items (signoff/pending)"
 	@cat signoff/pending
 
-# Everything that CI runs, stage by stage; the pending list is printed whatever fails
+# Everything that CI runs, stage by stage; the block is placed and routed with the
+# committed Liberty alongside characterisation, and the pending list is printed whatever fails
 check:
 	@status=0; \
 	$(STAGE) build $(MAKE) build || status=1; \
 	[ $$status = 0 ] && { $(STAGE) frame $(MAKE) frame || status=1; }; \
-	[ $$status = 0 ] && { $(STAGE) characterisation $(MAKE) -j $(JOBS) char-runs verilog || status=1; }; \
+	[ $$status = 0 ] && { $(STAGE) characterisation-and-block $(MAKE) -j $(JOBS) char-runs verilog block-flow || status=1; }; \
 	[ $$status = 0 ] && { $(STAGE) signoff $(MAKE) signoff || status=1; }; \
 	$(STAGE) tests $(MAKE) test || status=1; \
 	$(MAKE) --no-print-directory pending; \
@@ -77,3 +78,5 @@ check:
 
 clean:
 	rm -rf build
+
+include block/block.mk

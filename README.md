@@ -103,6 +103,18 @@ place only when it is complete, so a failed run leaves earlier results
 untouched. An unknown cell, a corner that the specification lacks or a
 missing extracted netlist stops the command with a message.
 
+## Routed block
+
+`make block` places and routes `block/tewa_block.v` with OpenROAD-flow-scripts
+on the ihp-sg13g2 platform and copies the result to `build/block/6_final.odb`
+and `6_final.gds`, which signoff's routed check reads. The block holds a
+4 x 4 array of acla_dyn_x1 with a fifth row of acla_dir_x1, a line of four
+prop_or_kp_x1 and a prch_drv_x4 on each precharge line, and every cell input
+comes from a kit flip-flop of one load chain. The nets that the TEWA cells
+drive are kept out of buffering until detailed routing, so the neighbour
+links are routed as written. `make check` runs the flow alongside
+characterisation, with the committed LEF and Liberty views.
+
 ## Characterisation
 
 `tewa char` writes one deck for a cell and corner. It loads the kit's models
