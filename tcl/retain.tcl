@@ -47,6 +47,10 @@ proc ::tewa::retain::run {args} {
         }
     }
 
+    if {125 ni $temps} {
+        ::tewa::say "no run at 125 C, so no plots"
+    }
+
     # Write the table and move the results into place
     write_table $table [file join $folder retention.md]
     set out [::tewa::path build retain]

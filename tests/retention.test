@@ -139,5 +139,29 @@ test retention-state-3 {prop_or_kp_x1 waits with every neighbour input on its ow
     list [lsort -unique [lmap name {PN PE PW PS P} {dict get $ports $name}]] [dict get $ports M]
 } -result {PK 0}
 
+source [file join $::tewa::root tcl retain.tcl]
+
+test retain-1 {the figures of every drawn cell are read from the bench output} -body {
+    set file [file join $retentionScratch post.log]
+    set handle [open $file w]
+    puts $handle "acla_dyn_x1_us = 0.5264\nacla_dir_x1_us = 0.2727\nprop_or_kp_x1_us = 1000"
+    close $handle
+    ::tewa::retain::figures $file
+} -result {acla_dyn_x1 0.5264 acla_dir_x1 0.2727 prop_or_kp_x1 1000}
+
+test retain-2 {a bench output without a cell's figure is refused} -body {
+    set file [file join $retentionScratch short.log]
+    set handle [open $file w]
+    puts $handle "acla_dyn_x1_us = 0.5264\nprop_or_kp_x1_us = 1000"
+    close $handle
+    ::tewa::retain::figures $file
+} -returnCodes error -match glob -result {*no figure for acla_dir_x1}
+
+test retain-3 {a run folder named with a decimal temperature is found, and a missing one refused} -body {
+    file mkdir [file join $retentionScratch runs tt_temp_-40.0] [file join $retentionScratch runs tt_temp_27.0]
+    list [file tail [::tewa::retain::run_folder [file join $retentionScratch runs] tt -40]] \
+        [catch {::tewa::retain::run_folder [file join $retentionScratch runs] tt 125}]
+} -result {tt_temp_-40.0 1}
+
 file delete -force $retentionScratch
 cleanupTests
