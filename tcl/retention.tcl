@@ -26,7 +26,11 @@ proc ::tewa::retention::times {file nodes vdd} {
         if {$edge ni {rise fall}} {
             return -code error "retention: edge of $signal must be rise or fall, not '$edge'"
         }
+        # Only a missing crossing means the cell held; any other error stops the run
         if {[catch {::tewa::wave::cross $times [dict get $data $signal] $half $edge $start} when]} {
+            if {![string match {no * crossing of *} $when]} {
+                return -code error "retention: $signal: $when"
+            }
             set when Inf
         }
         set held [expr {min($when, $start + $window) - $start}]

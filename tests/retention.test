@@ -56,6 +56,10 @@ test retention-5 {a cell that holds reports the window} -body {
     retentionTime [retentionFile e 2 3]
 } -result 1000.000
 
+test retention-edge {a node with an edge that is neither rise nor fall is refused} -body {
+    ::tewa::retention::times [retentionFile h 2 3] {{cell x down} {cell y rise}} 1.2
+} -returnCodes error -match glob -result {*must be rise or fall*}
+
 test retention-6 {a waveform that ends before the window is refused} -body {
     retentionTime [retentionFile f 2 3 0.5e-3]
 } -returnCodes error -match glob -result {*before the end of the window*}
