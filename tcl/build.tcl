@@ -10,28 +10,44 @@ proc ::tewa::build::run {args} {
     ::tewa::cell_check $cell
     cd [::tewa::path]
     set folder [::tewa::run_folder build-$cell]
-    ::tewa::say "building $cell in [file tail $folder]"
+    ::tewa::say "building $cell in [::tewa::shown $folder]"
+
+    # Every view is written into the run folder first and moved into place only after
+    # the last step, so a failed build leaves the earlier views as they were
+    set views {}
 
     # Netlist the schematic
     schematic $cell $folder
+    lappend views $cell.spice [::tewa::path build xschem $cell.spice]
 
     # Write GDS and LEF from the layout
     layout $cell $folder
+    lappend views $cell.gds [::tewa::path build gds $cell.gds] $cell.lef [::tewa::path build lef $cell.lef]
 
     # Extract and compare with the schematic
-    ::tewa::publish [file join $folder $cell.spice] [::tewa::path build xschem $cell.spice]
-    ::tewa::publish [file join $folder $cell.gds] [::tewa::path build gds $cell.gds]
-    ::tewa::publish [file join $folder $cell.lef] [::tewa::path build lef $cell.lef]
     extract $cell $folder
+    foreach extension {spice gds} {
+        lappend views extracted/$cell.$extension [::tewa::path build extracted $cell.$extension]
+    }
 
     # Report the diffusion areas of the dynamic nodes
-    report_areas $cell $folder
+    if {[report_areas $cell $folder]} {
+        lappend views $cell.areas [::tewa::path build areas $cell.areas] areas.rst [::tewa::path build doc areas.rst]
+    }
 
     # Write the Verilog model once a typical Liberty exists
-    if {[file exists [::tewa::path lib tt $cell.lib]]} {
-        ::tewa::verilog::run $cell
-    } else {
-        ::tewa::say "no lib/tt/$cell.lib yet, so no Verilog model; run tewa char and tewa verilog"
+    if {[verilog $cell $folder]} {
+        lappend views $cell.v [::tewa::path build verilog $cell.v]
+    }
+
+    # Move every view into place
+    foreach {source destination} $views {
+        if {![file exists [file join $folder $source]]} {
+            return -code error "tewa build wrote no $source in [::tewa::shown $folder]"
+        }
+    }
+    foreach {source destination} $views {
+        ::tewa::publish [file join $folder $source] $destination
     }
     file delete -force $folder
     return $cell
@@ -42,7 +58,7 @@ proc ::tewa::build::schematic {cell folder} {
     if {![file exists $source]} {
         return -code error "cell $cell has no schematic cells/$cell/$cell.sch"
     }
-    set rc [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech xschem xschemrc]
+    set rc [file join [::tewa::pdk_root] ihp-sg13g2 libs.tech xschem xschemrc]
 
     # xschem exits silently without a netlist when HOME has no .xschem
     if {[info exists ::env(HOME)] && $::env(HOME) ne {}} {
@@ -54,7 +70,7 @@ proc ::tewa::build::schematic {cell folder} {
         --tcl "set top_is_subckt 1; set undo_type memory" $source
     set netlist [file join $out $cell.spice]
     if {![file exists $netlist]} {
-        return -code error "xschem wrote no netlist for $cell (log [file join $folder xschem.log])"
+        return -code error "xschem wrote no netlist for $cell (log [::tewa::shown [file join $folder xschem.log]])"
     }
 
     # Drop the comment that holds this machine's path
@@ -77,6 +93,9 @@ proc ::tewa::build::schematic {cell folder} {
 proc ::tewa::build::layout {cell folder} {
     set source [::tewa::path cells $cell]
 
+    # Magic skips many garbled lines and loads what is left, so check the file first
+    mag_check [file join $source $cell.mag]
+
     # Read the saved layout, not a copy edited in this session
     if {[lsearch [cellname list allcells] $cell] >= 0} {
         cellname delete $cell
@@ -86,7 +105,8 @@ proc ::tewa::build::layout {cell folder} {
     load $cell -silent
     select top cell
     if {[property FIXED_BBOX] eq {}} {
-        return -code error "cell $cell has no FIXED_BBOX property"
+        path search $searched
+        return -code error "cell $cell has no FIXED_BBOX property after Magic loaded cells/$cell/$cell.mag"
     }
     gds write [file join $folder $cell.gds]
     lef write [file join $folder $cell.raw.lef] -hide
@@ -106,29 +126,262 @@ proc ::tewa::build::layout {cell folder} {
     }
 }
 
+# Extract into the run folder, through a copy of the configuration whose schematic is the run's own
 proc ::tewa::build::extract {cell folder} {
-    ::tewa::run_program [file join $folder extract.log] signoff extract [::tewa::path signoff tewa.toml] $cell
-    set netlist [::tewa::path build extracted $cell.spice]
-    if {![file exists $netlist] || [file mtime $netlist] < [file mtime [file join $folder extract.log]] - 1} {
-        return -code error "signoff extract left no fresh build/extracted/$cell.spice"
+    set file [::tewa::path signoff tewa.toml]
+    if {![file readable $file]} {
+        return -code error "cannot read the sign-off configuration signoff/tewa.toml"
     }
-    ::tewa::say "extracted $cell (build/extracted/$cell.spice)"
+    set handle [open $file]
+    set text [read $handle]
+    close $handle
+    set pattern {(?n)^(\s*schematic\s*=\s*)"build/xschem/\{cell\}\.spice"\s*$}
+    set here [::tewa::shown $folder]
+    if {[regsub -all $pattern $text "\\1\"$here/{cell}.spice\"" text] != 1} {
+        return -code error "signoff/tewa.toml must have exactly one line schematic = \"build/xschem/{cell}.spice\",\
+            which tewa build points at its run folder"
+    }
+    set config [file join $folder signoff.toml]
+    set handle [open $config w]
+    puts $handle "# Generated by tewa build from signoff/tewa.toml, with the schematic of this run"
+    puts -nonewline $handle $text
+    close $handle
+
+    set log [file join $folder extract.log]
+    if {[catch {exec signoff extract [::tewa::shown $config] $cell --to [file join $here extracted] \
+            --out [file join $here signoff] >& $log}]} {
+        return -code error "extraction and LVS of $cell failed (log [::tewa::shown $log]):\n[::tewa::tail_of $log 20]"
+    }
+    if {![file exists [file join $folder extracted $cell.spice]]} {
+        return -code error "signoff extract left no extracted netlist of $cell (log [::tewa::shown $log])"
+    }
+    ::tewa::say "extracted $cell and matched it with the schematic"
 }
 
+# Write the area report and the table of every cell's; false for a cell with no dynamic node
 proc ::tewa::build::report_areas {cell folder} {
     set setup [::tewa::char::setup $cell]
     if {![dict exists $setup dynamic]} {
-        return
+        return 0
     }
-    set areas [::tewa::areas::measure [::tewa::path build extracted $cell.spice] [dict get $setup dynamic]]
+    set areas [::tewa::areas::measure [file join $folder extracted $cell.spice] [dict get $setup dynamic]]
     set handle [open [file join $folder $cell.areas] w]
     dict for {node area} $areas {
         puts $handle [list $cell $node [dict get $area n] [dict get $area p]]
         ::tewa::say [format "%s node %s: n diffusion %.4f um2, p diffusion %.4f um2" $cell $node [dict get $area n] [dict get $area p]]
     }
     close $handle
-    ::tewa::publish [file join $folder $cell.areas] [::tewa::path build areas $cell.areas]
-    file mkdir [::tewa::path build doc]
-    ::tewa::areas::document [glob -directory [::tewa::path build areas] *.areas] [::tewa::path build doc areas.rst]
+
+    # The table takes the other cells' reports as they stand and this cell's new one
+    set reports [list [file join $folder $cell.areas]]
+    foreach report [glob -nocomplain -directory [::tewa::path build areas] *.areas] {
+        if {[file tail $report] ne "$cell.areas"} {
+            lappend reports $report
+        }
+    }
+    ::tewa::areas::document $reports [file join $folder areas.rst]
+    return 1
 }
 
+# Write the Verilog model into the run folder; false when there is no typical Liberty yet
+proc ::tewa::build::verilog {cell folder} {
+    set lib [::tewa::path lib tt $cell.lib]
+    if {![file exists $lib]} {
+        ::tewa::say "no lib/tt/$cell.lib yet, so no Verilog model; run tewa char and tewa verilog"
+        return 0
+    }
+    set model [::tewa::path cells $cell model.v]
+    if {![file exists $model]} {
+        return -code error "cannot write the Verilog model of $cell: cells/$cell/model.v does not exist"
+    }
+    set text [::tewa::verilog::write $cell $model $lib]
+    set handle [open [file join $folder $cell.v] w]
+    puts -nonewline $handle $text
+    close $handle
+    return 1
+}
+
+# Layer names of the kit's Magic technology, with Magic's own
+proc ::tewa::build::tech_layers {tech} {
+    if {![file readable $tech]} {
+        return -code error "cannot read the Magic technology $tech"
+    }
+    set handle [open $tech]
+    set lines [split [read $handle] \n]
+    close $handle
+    set layers {space error_p error_s error_ps checkpaint}
+    set inside 0
+    foreach line $lines {
+        set line [string trim $line]
+        if {$line eq "types"} {
+            set inside 1
+        } elseif {$inside && $line eq "end"} {
+            break
+        } elseif {$inside && [regexp {^-?\S+\s+(\S+)$} $line -> names]} {
+            lappend layers {*}[split $names ,]
+        }
+    }
+    if {!$inside || [llength $layers] == 5} {
+        return -code error "the Magic technology $tech has no types section"
+    }
+    return $layers
+}
+
+# Check the form of every line of a .mag file before Magic reads it
+proc ::tewa::build::mag_check {file {tech {}}} {
+    set pdk $::tewa::pdk
+    if {$tech eq {}} {
+        set tech [file join [::tewa::pdk_root] $pdk libs.tech magic $pdk.tech]
+    }
+    set layers [tech_layers $tech]
+    set shown [::tewa::shown $file]
+    if {![file readable $file]} {
+        return -code error "cannot read the layout $shown"
+    }
+    set handle [open $file]
+    set lines [split [read $handle] \n]
+    close $handle
+    if {[lindex $lines end] eq {}} {
+        set lines [lrange $lines 0 end-1]
+    }
+
+    set integer {-?\d+}
+    set box "($integer) ($integer) ($integer) ($integer)"
+    set section header
+    set number 0
+    set seen {}
+    set previous {}
+    foreach line $lines {
+        incr number
+        set problem {}
+        if {$number == 1} {
+            if {$line ne "magic"} {
+                set problem "the first line must be 'magic'"
+            }
+        } elseif {$section eq "end"} {
+            set problem "a line after << end >>"
+        } elseif {[string trim $line] eq {}} {
+        } elseif {[regexp {^<< (\S+) >>$} $line -> name]} {
+            if {"tech" ni $seen} {
+                set problem "a section before the tech line"
+            } elseif {$name in {labels properties end}} {
+                set section $name
+            } elseif {$name in $layers} {
+                set section layer
+            } else {
+                set problem "layer '$name' is not a type of the $pdk technology"
+            }
+        } elseif {[string match {<<*} $line]} {
+            set problem "a section line that is not '<< NAME >>'"
+        } elseif {[regexp {^use\s} $line]} {
+            if {![regexp {^use \S+( +\S+)?( +\S+)?$} $line]} {
+                set problem "a use line that is not 'use CELL ?INSTANCE? ?PATH?'"
+            }
+            if {"tech" ni $seen} {
+                set problem "a use line before the tech line"
+            }
+            set section use
+            lappend seen use
+        } else {
+            set problem [mag_line $section $line $previous $layers $box $integer seen]
+        }
+        if {[string trim $line] ne {}} {
+            set previous $line
+        }
+        if {$problem ne {}} {
+            return -code error "$shown:$number: $problem (line '$line')"
+        }
+    }
+    if {"tech" ni $seen} {
+        return -code error "$shown has no tech line"
+    }
+    if {$section ne "end"} {
+        return -code error "$shown does not end with << end >>"
+    }
+}
+
+# Check one line inside a section; returns what is wrong, or nothing
+proc ::tewa::build::mag_line {section line previous layers box integer seenName} {
+    upvar 1 $seenName seen
+    set pdk $::tewa::pdk
+    switch -- $section {
+        header {
+            if {[regexp {^tech (\S+)$} $line -> name]} {
+                if {$name ne $pdk} {
+                    return "the layout is for technology $name, not $pdk"
+                }
+                if {"tech" in $seen} {
+                    return "a second tech line"
+                }
+                lappend seen tech
+                return
+            }
+            if {"tech" ni $seen} {
+                return "the second line must be 'tech $pdk'"
+            }
+            if {[regexp "^timestamp $integer\$" $line] || [regexp {^magscale \d+ \d+$} $line]} {
+                return
+            }
+            return "a header line that is not 'timestamp N' or 'magscale N D'"
+        }
+        layer {
+            if {[regexp "^rect $box\$" $line -> x1 y1 x2 y2]} {
+                if {$x1 >= $x2 || $y1 >= $y2} {
+                    return "a rectangle with no area or with its corners swapped"
+                }
+                return
+            }
+            if {[regexp "^tri $box \[nsew\]+\$" $line]} {
+                return
+            }
+            return "a line in a layer section that is not 'rect X1 Y1 X2 Y2'"
+        }
+        labels {
+            if {[regexp "^rlabel (\\S+)( s)? $box (\\d) (\\S.*)\$" $line -> layer]} {
+                return [label_layer $layer $layers]
+            }
+            if {[regexp "^flabel (\\S+)( s)? $box (\\d) \\S+ $integer $integer $integer $integer (\\S.*)\$" $line -> layer]} {
+                return [label_layer $layer $layers]
+            }
+            if {[regexp {^port\s} $line]} {
+                if {![regexp {^port \d+ [nsew]+( [a-z]+)?( [a-z]+)?$} $line]} {
+                    return "a port line that is not 'port INDEX DIRECTIONS ?USE? ?CLASS?'"
+                }
+                if {![regexp {^(rlabel|flabel) } $previous]} {
+                    return "a port line that follows no rlabel or flabel line"
+                }
+                return
+            }
+            if {[regexp {^(rlabel|flabel)\s} $line -> kind]} {
+                return "an $kind line of the wrong form"
+            }
+            return "a line in << labels >> that is no rlabel, flabel or port line"
+        }
+        properties {
+            if {[regexp {^string FIXED_BBOX(.*)$} $line -> values]} {
+                if {![regexp "^ $box\$" $values -> x1 y1 x2 y2] || $x1 >= $x2 || $y1 >= $y2} {
+                    return "FIXED_BBOX must be four integers X1 Y1 X2 Y2 of a box with an area"
+                }
+                return
+            }
+            if {[regexp {^string \S+( .*)?$} $line]} {
+                return
+            }
+            return "a line in << properties >> that is not 'string KEY VALUE'"
+        }
+        use {
+            if {[regexp "^timestamp $integer\$" $line] || [regexp "^transform( $integer){6}\$" $line] \
+                    || [regexp "^box $box\$" $line] || [regexp "^array( $integer){6}\$" $line]} {
+                return
+            }
+            return "a line after a use line that is not timestamp, transform, box or array"
+        }
+    }
+    return "a line of the wrong form"
+}
+
+proc ::tewa::build::label_layer {layer layers} {
+    if {$layer ni $layers} {
+        return "label layer '$layer' is not a type of the $::tewa::pdk technology"
+    }
+}

@@ -12,7 +12,7 @@ namespace eval ::tewa::char {
 }
 
 proc ::tewa::char::run {args} {
-    set usage "usage: tewa char CELL -corner CORNER -temp T ?-out FOLDER?"
+    set usage "usage: tewa char CELL -corner CORNER ?-temp T? ?-out FOLDER?"
     if {[llength $args] < 1} {
         return -code error $usage
     }
@@ -31,6 +31,7 @@ proc ::tewa::char::run {args} {
     if {![string is double -strict $temp] || $temp < -55 || $temp > 175} {
         return -code error "bad temperature '$temp' (a number of degrees C from -55 to 175)"
     }
+    set temp [temperature $temp]
     set netlist [::tewa::path build extracted $cell.spice]
     if {![file exists $netlist]} {
         return -code error "no extracted netlist build/extracted/$cell.spice; run tewa build $cell first"
@@ -38,26 +39,51 @@ proc ::tewa::char::run {args} {
     set setup [setup $cell]
     set started [::tewa::now_ms]
 
-    # Write and run the deck
-    set folder [::tewa::run_folder char-$cell-$cornerName]
-    ::tewa::say "characterising $cell at $cornerName, [dict get $corner vdd] V, $temp C in [file tail $folder]"
-    set plan [deck $cell $setup $corner $temp $netlist $folder]
-    simulate $folder
-
-    # Measure and write Liberty
-    set lib [measure $cell $setup $corner $temp $plan $folder]
-    set name [string map {- m . p} tewa_${cornerName}_[dict get $corner vdd]V_${temp}C_$cell]
-    dict set lib name $name
-    ::tewa::liberty::write [file join $folder $cell.lib] $lib
+    # A temperature other than the corner's gets its own folder
     set out [dict get $options -out]
     if {[file pathtype $out] ne "absolute"} {
         set out [::tewa::path $out]
     }
-    ::tewa::publish [file join $folder $cell.lib] [file join $out $cornerName $cell.lib]
+    set place [corner_folder $cornerName $corner $temp]
+    set lib [file join $out $place $cell.lib]
+    if {$place ne $cornerName} {
+        ::tewa::say "$temp C is not the $cornerName corner's [dict get $corner temp] C, so the Liberty goes to [::tewa::shown [file dirname $lib]]"
+    }
+
+    # Write and run the deck
+    set folder [::tewa::run_folder char-$cell-$place]
+    ::tewa::say "characterising $cell at $cornerName, [dict get $corner vdd] V, $temp C in [::tewa::shown $folder]"
+    set plan [deck $cell $setup $corner $temp $netlist $folder]
+    simulate $folder "$cell at $place"
+
+    # Measure and write Liberty
+    if {[catch {measure $cell $setup $corner $temp $plan $folder} library]} {
+        return -code error "$library\n(the waveforms and ngspice.log are kept in [::tewa::shown $folder])"
+    }
+    set name [string map {- m . p} tewa_${cornerName}_[dict get $corner vdd]V_${temp}C_$cell]
+    dict set library name $name
+    ::tewa::liberty::write [file join $folder $cell.lib] $library
+    ::tewa::publish [file join $folder $cell.lib] $lib
     set seconds [expr {([::tewa::now_ms] - $started) / 1000.0}]
-    ::tewa::say [format "characterised %s at %s in %.1f s" $cell $cornerName $seconds]
+    ::tewa::say [format "characterised %s at %s in %.1f s" $cell $place $seconds]
     file delete -force $folder
     return $seconds
+}
+
+# Write a temperature without a trailing .0, so that 27 and 27.0 name one folder
+proc ::tewa::char::temperature {temp} {
+    if {$temp == round($temp)} {
+        return [format %d [expr {round($temp)}]]
+    }
+    return [format %g $temp]
+}
+
+# Folder of a corner's Liberty: the corner's name at its own temperature, else NAME_TC
+proc ::tewa::char::corner_folder {cornerName corner temp} {
+    if {$temp == [dict get $corner temp]} {
+        return $cornerName
+    }
+    return ${cornerName}_[temperature $temp]C
 }
 
 # Read the cell's characterisation set-up
@@ -148,12 +174,13 @@ proc ::tewa::char::deck {cell setup corner temp netlist folder} {
     set vdd [dict get $corner vdd]
     set inputs [dict get $setup inputs]
     set outputs [dict get $setup output]
-    set models [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models]
+    set kit [file join [::tewa::pdk_root] ihp-sg13g2 libs.tech ngspice]
+    set models [file join $kit models]
 
     # Load the models as signoff does
     set handle [open [file join $folder .spiceinit] w]
     foreach model {psp103 psp103_nqs r3_cmc mosvar} {
-        puts $handle "osdi '[file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice osdi $model.osdi]'"
+        puts $handle "osdi '[file join $kit osdi $model.osdi]'"
     }
     puts $handle "set num_threads=1"
     close $handle
@@ -219,6 +246,9 @@ proc ::tewa::char::deck {cell setup corner temp netlist folder} {
         lappend lines "op" "wrdata s_$arcNumber v(VDD) i(VVDD)"
         dict set plan static $arcNumber s_$arcNumber
         incr arcNumber
+
+        # Report progress on the output that Tcl reads
+        lappend lines "echo @tewa arc $arcNumber of [llength [dict get $setup arcs]] done"
     }
 
     # Input capacitance runs, one ramp of each pin in the waiting state
@@ -233,6 +263,7 @@ proc ::tewa::char::deck {cell setup corner temp netlist folder} {
         lappend lines "tran 0.5p 3n 0 5p" "wrdata c_$pin v($pin) i(V$pin)"
         dict set plan capacitance $pin c_$pin
     }
+    lappend lines "echo @tewa input capacitance done"
 
     # Leakage runs: an operating point with every input at its level in the state, so
     # that nodes between two off devices settle as they would after microseconds
@@ -264,22 +295,38 @@ proc ::tewa::char::deck {cell setup corner temp netlist folder} {
     return $plan
 }
 
-proc ::tewa::char::simulate {folder} {
+# Run the deck, logging all that ngspice prints and showing its progress lines
+proc ::tewa::char::simulate {folder {label {}}} {
+    set log [file join $folder ngspice.log]
     set here [pwd]
     cd $folder
-    set status [catch {exec ngspice -b deck.sp >& ngspice.log} message]
+    set status [catch {open "|ngspice -b deck.sp 2>@1" r} pipe]
     cd $here
-    set log [file join $folder ngspice.log]
+    if {$status} {
+        return -code error "cannot start ngspice: $pipe"
+    }
+
+    # Magic has no event loop in batch, so read with blocking gets until ngspice ends
+    set handle [open $log w]
+    while {[gets $pipe line] >= 0} {
+        puts $handle $line
+        if {[regexp {^@tewa (.*)$} $line -> progress]} {
+            ::tewa::say [expr {$label eq {} ? $progress : "$label: $progress"}]
+        }
+    }
+    close $handle
+    set status [catch {close $pipe}]
+
     set handle [open $log]
     set text [read $handle]
     close $handle
     if {$status || [regexp -line {^\s*(Error|ERROR)\b.*$} $text line]} {
-        return -code error "ngspice failed in $folder:\n[::tewa::tail_of $log 15]"
+        return -code error "ngspice failed (log [::tewa::shown $log]):\n[::tewa::tail_of $log 15]"
     }
     # A run that its stop condition ended reports a pause, which is expected
     set text [regsub -all -line {^doAnalyses: pause requested$} $text {}]
     if {[regexp -nocase -line {(doAnalyses|timestep too small|singular matrix).*$} $text line]} {
-        return -code error "ngspice could not finish a run in $folder: $line"
+        return -code error "ngspice could not finish a run (log [::tewa::shown $log]): $line"
     }
 }
 

@@ -9,6 +9,31 @@ proc ::tewa::path {args} {
     return [file join $root {*}$args]
 }
 
+# Show a path from the project root when it lies inside it
+proc ::tewa::shown {file} {
+    variable root
+    set file [file normalize $file]
+    set base [file normalize $root]
+    if {[string first $base/ $file] == 0} {
+        return [string range $file [string length $base/] end]
+    }
+    return $file
+}
+
+# Find the kit, or say what PDK_ROOT must hold
+proc ::tewa::pdk_root {} {
+    variable pdk
+    if {![info exists ::env(PDK_ROOT)] || [string trim $::env(PDK_ROOT)] eq {}} {
+        return -code error "PDK_ROOT is not set; it must name the folder that holds the $pdk kit\
+            (PDK_ROOT/$pdk/libs.tech); set it in the environment that starts Magic"
+    }
+    set kit [file join $::env(PDK_ROOT) $pdk libs.tech]
+    if {![file isdirectory $kit]} {
+        return -code error "PDK_ROOT is $::env(PDK_ROOT), which holds no $pdk kit ($kit is missing)"
+    }
+    return $::env(PDK_ROOT)
+}
+
 proc ::tewa::say {text} {
     puts stdout "tewa: $text"
     flush stdout
@@ -106,6 +131,18 @@ proc ::tewa::corner {name} {
 proc ::tewa::run_folder {tag} {
     set base [path build run]
     file mkdir $base
+
+    # Remove earlier folders of this tag, so only the newest failed one stays; a folder
+    # whose process still runs is kept, because that process is still using it
+    foreach folder [glob -nocomplain -directory $base -type d $tag-*] {
+        if {![regexp {^(\d+)-\d+$} [string range [file tail $folder] [string length $tag-] end] -> owner]} {
+            continue
+        }
+        if {$owner == [pid] || ![file exists /proc/$owner]} {
+            file delete -force $folder
+        }
+    }
+
     variable runs
     set stamp [pid]-[incr runs]
     set folder [file join $base $tag-$stamp]
@@ -129,7 +166,7 @@ proc ::tewa::publish {source destination} {
     }
     file mkdir [file dirname $destination]
     file rename -force $source $destination
-    say "wrote [string range $destination [string length [path]/] end]"
+    say "wrote [shown $destination]"
 }
 
 # Run a program and fail with its output on a non-zero exit
@@ -137,7 +174,7 @@ proc ::tewa::run_program {log args} {
     set status [catch {exec {*}$args >& $log} message options]
     if {$status} {
         set tail [tail_of $log 20]
-        return -code error "[file tail [lindex $args 0]] failed (log $log):\n$tail"
+        return -code error "[file tail [lindex $args 0]] failed (log [shown $log]):\n$tail"
     }
 }
 

@@ -70,8 +70,11 @@ proc charFolder {arcs outputs} {
     return [list $folder $plan]
 }
 
-proc charMeasure {arcs outputs} {
+proc charMeasure {arcs outputs {edit {}}} {
     lassign [charFolder $arcs $outputs] folder plan
+    if {$edit ne {}} {
+        {*}$edit $folder
+    }
     set setup [dict create inputs {A E} output Y function {A & !E} precharge {E 1} evaluate {E 0} \
         arcs $arcs leakage {{when {E} phase precharge set {}}}]
     set ::tewa::root $folder
@@ -154,17 +157,30 @@ test char-measure-4 {an output that stops just short of 80 % has no slew} -body 
     charMeasure [list $charArcRise] [list $out]
 } -returnCodes error -match glob -result {*arc A, slew 0.0186 ns, load 0.001 pF: no rising crossing of 0.8*}
 
-test char-measure-5 {an output just past 80 % is measured} -body {
-    set out [lrepeat 2 [lrepeat 2 {{0 1 2e-9 2.1e-9} {0 0.81 2.3e-9 2.4e-9}}]]
+# An output that stops at 0.81 V: input 0 to 1 V from 2.0 to 2.1 ns, output 0 to 0.81 V
+# from 2.3 to 2.4 ns, at VDD 1 V. The input crosses 0.5 V at 2.0 + 0.1 * 0.5 ns and the
+# output at 2.3 + 0.1 * 0.5 / 0.81 ns, so the delay is 0.3117 ns; the output passes
+# 0.2 V and 0.8 V 0.1 * (0.8 - 0.2) / 0.81 = 0.0741 ns apart
+set charTop 0.81
+test char-measure-5 {an output just past 80 % is measured: delay and slew from its ramp} -body {
+    set out [lrepeat 2 [lrepeat 2 [list {0 1 2e-9 2.1e-9} [list 0 $charTop 2.3e-9 2.4e-9]]]]
     set lib [charMeasure [list $charArcRise] [list $out]]
-    expr {[lindex [charArc $lib A cell_rise] 0 0] > 0}
-} -result 1
+    list [format %.4f [lindex [charArc $lib A cell_rise] 0 0]] [format %.4f [lindex [charArc $lib A rise_transition] 0 0]]
+} -result [list [format %.4f [expr {(2.3 + 0.1 * 0.5 / $charTop) - (2.0 + 0.1 * 0.5)}]] \
+    [format %.4f [expr {0.1 * (0.8 - 0.2) / $charTop}]]]
 
-test char-measure-6 {input capacitance is charge over swing: 0.1 fC on the ramp and 1.8 fC after it, over 1 V} -body {
-    set lib [charMeasure [list $charArcRise] [list $charRise]]
+# Pin A draws a current that ramps from 0 to 3 uA over 2.0 to 2.2 ns and holds until the
+# run ends at 3 ns; the window opens at 1.95 ns, before the ramp. The charge is
+# 3 uA * 0.2 ns / 2 + 3 uA * 0.8 ns = 0.3 fC + 2.4 fC, over a 1 V swing 2.7 fF
+set charPinCurrent 3e-6
+proc charPinRamp {folder} {
+    charRamps [file join $folder c_A] [list {0 1 2e-9 2.1e-9} [list 0 -$::charPinCurrent 2e-9 2.2e-9]] 3e-9
+}
+test char-measure-6 {input capacitance is charge over swing, from a ramp and a hold of pin current} -body {
+    set lib [charMeasure [list $charArcRise] [list $charRise] charPinRamp]
     set pin [lindex [dict get [lindex [dict get $lib cells] 0] pins] 0]
-    format %.4f [expr {[dict get $pin capacitance] * 1e3}]
-} -result 1.9000
+    list [dict get $pin name] [format %.4f [expr {[dict get $pin capacitance] * 1e3}]]
+} -result [list A [format %.4f [expr {($charPinCurrent * 0.2e-9 / 2 + $charPinCurrent * 0.8e-9) / 1.0 * 1e15}]]]
 
 test char-measure-leakage {leakage sums every source: 1 nW from VDD and 0.1 nW from E} -body {
     set lib [charMeasure [list $charArcRise] [list $charRise]]
@@ -318,6 +334,163 @@ test char-run-3 {a missing netlist is refused and the Liberty is left alone} -se
 test char-run-4 {a temperature that is no number is refused} -body {
     ::tewa::char::run acla_dyn_x1 -corner tt -temp hot
 } -returnCodes error -match glob -result {bad temperature 'hot'*}
+
+test char-run-5 {the usage line shows which options are optional} -body {
+    ::tewa::char::run
+} -returnCodes error -result {usage: tewa char CELL -corner CORNER ?-temp T? ?-out FOLDER?}
+
+# A project root with one cell and a stand-in extracted netlist
+proc charProject {} {
+    set scratch [file join $::charScratch charproject]
+    file delete -force $scratch
+    file mkdir [file join $scratch cells acla_dyn_x1] [file join $scratch signoff] [file join $scratch build extracted] \
+        [file join $scratch build lib ss]
+    foreach file {acla_dyn_x1.mag char.tcl} {
+        file copy [file join $::charRoot cells acla_dyn_x1 $file] [file join $scratch cells acla_dyn_x1]
+    }
+    file copy [file join $::charRoot signoff tewa.limits.toml] [file join $scratch signoff]
+    foreach {file text} {build/extracted/acla_dyn_x1.spice "* stand-in" build/lib/ss/acla_dyn_x1.lib "earlier result"} {
+        set handle [open [file join $scratch $file] w]
+        puts -nonewline $handle $text
+        close $handle
+    }
+    return $scratch
+}
+
+# Run tewa char with ngspice, measurement and Liberty writing stubbed; returns the lines it printed
+proc charStubbedRun {root args} {
+    rename ::tewa::char::simulate ::charSavedSimulate
+    rename ::tewa::char::measure ::charSavedMeasure
+    rename ::tewa::liberty::write ::charSavedWrite
+    rename ::tewa::say ::charSavedSay
+    proc ::tewa::char::simulate {folder {label {}}} {}
+    proc ::tewa::char::measure {args} {
+        return {}
+    }
+    proc ::tewa::liberty::write {file lib} {
+        set handle [open $file w]
+        puts -nonewline $handle "stub [dict get $lib name]"
+        close $handle
+    }
+    proc ::tewa::say {text} {
+        lappend ::charSaid $text
+    }
+    set ::charSaid {}
+    set ::tewa::root $root
+    try {
+        ::tewa::char::run {*}$args
+        return $::charSaid
+    } finally {
+        set ::tewa::root $::charRoot
+        foreach name {::tewa::char::simulate ::tewa::char::measure ::tewa::liberty::write ::tewa::say} \
+                saved {::charSavedSimulate ::charSavedMeasure ::charSavedWrite ::charSavedSay} {
+            rename $name {}
+            rename $saved $name
+        }
+    }
+}
+
+proc charText {file} {
+    set handle [open $file]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+test char-temp-1 {a temperature other than the corner's goes to its own folder and says so} -body {
+    set root [charProject]
+    set said [charStubbedRun $root acla_dyn_x1 -corner ss -temp 27]
+    list [lsearch -inline -all -regexp $said {^(27 C|wrote)}] [charText [file join $root build lib ss acla_dyn_x1.lib]] \
+        [charText [file join $root build lib ss_27C acla_dyn_x1.lib]]
+} -result {{{27 C is not the ss corner's 125 C, so the Liberty goes to build/lib/ss_27C} {wrote build/lib/ss_27C/acla_dyn_x1.lib}} {earlier result} {stub tewa_ss_1p08V_27C_acla_dyn_x1}}
+
+test char-temp-2 {the corner's own temperature, written as 125.0, replaces the corner's Liberty} -body {
+    set root [charProject]
+    set said [charStubbedRun $root acla_dyn_x1 -corner ss -temp 125.0]
+    list [lsearch -inline -all -regexp $said {^(125 C|wrote)}] [charText [file join $root build lib ss acla_dyn_x1.lib]]
+} -result {{{wrote build/lib/ss/acla_dyn_x1.lib}} {stub tewa_ss_1p08V_125C_acla_dyn_x1}}
+
+test char-temp-3 {a temperature 0.1 C from the corner's is another temperature} -body {
+    set root [charProject]
+    set said [charStubbedRun $root acla_dyn_x1 -corner ss -temp 124.9]
+    lsearch -inline -all -regexp $said {^wrote}
+} -result {{wrote build/lib/ss_124.9C/acla_dyn_x1.lib}}
+
+test char-temp-4 {folders and names of negative and fractional temperatures} -body {
+    set tt [::tewa::corner tt]
+    list [::tewa::char::corner_folder tt $tt -40] [::tewa::char::corner_folder tt $tt 27.0] \
+        [::tewa::char::temperature 27.0] [::tewa::char::temperature -40] [::tewa::char::temperature 85.5]
+} -result {tt_-40C tt 27 -40 85.5}
+
+test char-out-1 {-out outside the project prints the whole path that was written} -body {
+    set root [charProject]
+    set out [file join $::charScratch elsewhere]
+    set said [charStubbedRun $root acla_dyn_x1 -corner ss -out $out]
+    list [lsearch -inline -all -regexp $said {^wrote}] [file exists [file join $out ss acla_dyn_x1.lib]]
+} -result [list [list "wrote [file join $charScratch elsewhere ss acla_dyn_x1.lib]"] 1]
+
+test char-out-2 {-out inside the project prints the path from its root} -body {
+    set root [charProject]
+    set said [charStubbedRun $root acla_dyn_x1 -corner tt -out out]
+    lsearch -inline -all -regexp $said {^wrote}
+} -result {{wrote out/tt/acla_dyn_x1.lib}}
+
+test char-deck-1 {the deck reports each arc done, and the input capacitance runs} -body {
+    set folder [file join $::charScratch deck]
+    file delete -force $folder
+    file mkdir $folder
+    ::tewa::char::deck acla_dyn_x1 $charSetup [::tewa::corner tt] 27 x.spice $folder
+    set lines [split [charText [file join $folder deck.sp]] \n]
+    lsearch -inline -all -glob $lines {echo @tewa*}
+} -result {{echo @tewa arc 1 of 8 done} {echo @tewa arc 2 of 8 done} {echo @tewa arc 3 of 8 done} {echo @tewa arc 4 of 8 done} {echo @tewa arc 5 of 8 done} {echo @tewa arc 6 of 8 done} {echo @tewa arc 7 of 8 done} {echo @tewa arc 8 of 8 done} {echo @tewa input capacitance done}}
+
+# A stand-in ngspice that prints two progress lines and exits with FAKE_STATUS
+proc charFakeSpice {} {
+    set bin [file join $::charScratch fakebin]
+    file mkdir $bin
+    set handle [open [file join $bin ngspice] w]
+    puts $handle "#!/bin/sh\necho 'Circuit: stand-in'\necho '@tewa arc 1 of 2 done'\necho 'warning on stderr' >&2\necho '@tewa arc 2 of 2 done'\nexit \${FAKE_STATUS:-0}"
+    close $handle
+    file attributes [file join $bin ngspice] -permissions 0755
+    set folder [file join $::charScratch fakerun]
+    file delete -force $folder
+    file mkdir $folder
+    return [list $bin $folder]
+}
+
+test char-simulate-2 {progress lines are shown as read and everything goes to ngspice.log} -setup {
+    lassign [charFakeSpice] bin folder
+    set path $::env(PATH)
+    set ::env(PATH) $bin:$path
+} -body {
+    ::tewa::char::simulate $folder "t at tt"
+    split [string trim [charText [file join $folder ngspice.log]]] \n
+} -cleanup {
+    set ::env(PATH) $path
+} -output "tewa: t at tt: arc 1 of 2 done\ntewa: t at tt: arc 2 of 2 done\n" \
+    -result {{Circuit: stand-in} {@tewa arc 1 of 2 done} {warning on stderr} {@tewa arc 2 of 2 done}}
+
+test char-simulate-3 {a non-zero exit of ngspice fails the run and names the log} -setup {
+    lassign [charFakeSpice] bin folder
+    set path $::env(PATH)
+    set ::env(PATH) $bin:$path
+    set ::env(FAKE_STATUS) 3
+} -body {
+    ::tewa::char::simulate $folder
+} -cleanup {
+    set ::env(PATH) $path
+    unset ::env(FAKE_STATUS)
+} -output "tewa: arc 1 of 2 done\ntewa: arc 2 of 2 done\n" -returnCodes error -match glob -result {ngspice failed (log */fakerun/ngspice.log):*}
+
+test char-simulate-4 {a missing ngspice fails the run} -setup {
+    lassign [charFakeSpice] bin folder
+    set path $::env(PATH)
+    set ::env(PATH) [file join $::charScratch nobin]
+} -body {
+    ::tewa::char::simulate $folder
+} -cleanup {
+    set ::env(PATH) $path
+} -returnCodes error -match glob -result {cannot start ngspice: *}
 
 file delete -force $charScratch
 
