@@ -14,6 +14,7 @@ XKP PK PK PK PK 0 DIS PK VDD 0 prop_or_kp_x1
 .control
 set numdgt=8
 tran 10n 1.0011m 0 0.1u
+* keep these columns in the order of the retention node table
 wrdata retention.dat v(xdyn.x) v(yd) v(xdir.x) v(yr) v(xkp.nor) v(pk)
 .endc
 .end

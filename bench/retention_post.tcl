@@ -6,17 +6,16 @@ foreach part {wave retention} {
     source [file join $::tewa::root tcl $part.tcl]
 }
 
-set nodes {
-    {acla_dyn_x1 xdyn.x fall} {acla_dyn_x1 yd rise}
-    {acla_dir_x1 xdir.x fall} {acla_dir_x1 yr rise}
-    {prop_or_kp_x1 xkp.nor fall} {prop_or_kp_x1 pk rise}
-}
 if {[catch {
-    set vdd $::env(SIGNOFF_VDD)
+    foreach name {SIGNOFF_DIR SIGNOFF_VDD} {
+        if {![info exists ::env($name)]} {
+            error "$name is not set"
+        }
+    }
     set file [file join $::env(SIGNOFF_DIR) retention.dat]
-    set times [::tewa::retention::times $file $nodes $vdd]
+    set times [::tewa::retention::times $file $::tewa::retention::nodes $::env(SIGNOFF_VDD)]
 } message]} {
-    puts stderr "retention: $message"
+    puts stderr "retention: [regsub {^retention: } $message {}]"
     exit 1
 }
 dict for {cell held} $times {
