@@ -209,6 +209,56 @@ proc ::tewa::liberty::CheckTableIndex {entry kind slews loads context} {
     }
 }
 
+# Round a positive number down to six significant digits
+proc ::tewa::liberty::FloorDigits {value} {
+    if {$value <= 0} {
+        return $value
+    }
+    set scale [expr {10.0 ** (5 - int(floor(log10($value))))}]
+
+    # Allow a millionth of the last digit for rounding noise, so that an exact
+    # crossing such as 0.144 is not printed as 0.143999
+    return [expr {floor($value * $scale + 1e-6) / $scale}]
+}
+
+# Find the largest load at which an output's transitions stay within the largest slew
+proc ::tewa::liberty::MaxLoad {timing slews loads context} {
+    set limit [lindex $slews end]
+    set result [lindex $loads end]
+    foreach arc $timing {
+        foreach kind {rise_transition fall_transition} {
+            if {![dict exists $arc $kind]} {
+                continue
+            }
+            set row [lindex [dict get $arc $kind] end]
+            if {[lindex $row 0] > $limit} {
+                return -code error "liberty write: $context arc from\
+                    [dict get $arc related_pin] $kind is [lindex $row 0] at the\
+                    least load, above max_transition $limit"
+            }
+
+            # Take the first crossing, so that every smaller load is within the limit
+            set crossing [lindex $loads end]
+            for {set column 1} {$column < [llength $loads]} {incr column} {
+                set high [lindex $row $column]
+                if {$high <= $limit} {
+                    continue
+                }
+                set low [lindex $row $column-1]
+                set start [lindex $loads $column-1]
+                set span [expr {[lindex $loads $column] - $start}]
+                set crossing [expr {max($start, [FloorDigits [expr {$start
+                    + ($limit - $low) / ($high - $low) * $span}]])}]
+                break
+            }
+            if {$crossing < $result} {
+                set result $crossing
+            }
+        }
+    }
+    return $result
+}
+
 # Format one pin
 proc ::tewa::liberty::Pin {pin pinNames slews loads cellName} {
     variable delayTables
@@ -245,8 +295,11 @@ proc ::tewa::liberty::Pin {pin pinNames slews loads cellName} {
         lappend lines "      capacitance : [Number [dict get $pin capacitance]\
             "$context capacitance"];"
     }
+
+    # Hold a place for max_capacitance, which needs the checked transition tables
+    set capacitanceLine [llength $lines]
     if {$direction in {output inout}} {
-        lappend lines "      max_capacitance : [Number [lindex $loads end] $context];"
+        lappend lines {}
     }
     lappend lines "      related_power_pin : VDD;" "      related_ground_pin : VSS;"
 
@@ -308,6 +361,10 @@ proc ::tewa::liberty::Pin {pin pinNames slews loads cellName} {
             }
         }
         lappend lines "      \}"
+    }
+    if {$direction in {output inout}} {
+        set maxLoad [MaxLoad $timing $slews $loads $context]
+        lset lines $capacitanceLine "      max_capacitance : [Number $maxLoad $context];"
     }
 
     # Write the internal power groups

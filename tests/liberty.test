@@ -2,7 +2,8 @@
 
 package require tcltest 2
 namespace import ::tcltest::*
-source [file join [file dirname [file normalize [info script]]] .. tcl liberty.tcl]
+set libertyRoot [file dirname [file dirname [file normalize [info script]]]]
+source [file join $libertyRoot tcl liberty.tcl]
 
 set slews {0.0186 0.0966 0.174 0.3294 0.6408 1.263 2.5074}
 set loads {0.001 0.0234 0.039 0.0648 0.108 0.18 0.3}
@@ -108,6 +109,83 @@ proc replace {file from to} {
 
 set kitLiberty [file join $env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell lib \
     sg13g2_stdcell_typ_1p20V_25C.lib]
+
+# Read the kit's nor2 for a case that needs its tables
+proc kitNor2 {} {
+    global kitLiberty
+    return [::tewa::liberty::read $kitLiberty sg13g2_nor2_1]
+}
+
+# Build a 7x7 transition table from its row at the largest slew
+proc lastRow {row} {
+    global slews
+    set rows {}
+    foreach slew [lrange $slews 0 end-1] {
+        lappend rows [lmap value $row {format %.6g [expr {$value * 0.5}]}]
+    }
+    lappend rows $row
+    return $rows
+}
+
+# Build a cell with inputs A and B and the given outputs, each a list of arcs
+# from A, then B, and each arc a dict of transition rows at the largest slew
+proc limitLibrary {outputs} {
+    global slews loads
+    set pins [list [dict create name A direction input capacitance 0.002] \
+        [dict create name B direction input capacitance 0.002]]
+    foreach {name arcs} $outputs {
+        set timing {}
+        foreach related {A B} rows $arcs {
+            if {$rows eq ""} {
+                continue
+            }
+            set arc [dict create related_pin $related timing_sense positive_unate]
+            if {[dict exists $rows rise_transition]} {
+                dict set arc cell_rise [grid 0.05 0.2 5]
+                dict set arc rise_transition [lastRow [dict get $rows rise_transition]]
+            }
+            if {[dict exists $rows fall_transition]} {
+                dict set arc cell_fall [grid 0.06 0.25 3]
+                dict set arc fall_transition [lastRow [dict get $rows fall_transition]]
+            }
+            lappend timing $arc
+        }
+        set pin [dict create name $name direction output function "A|B"]
+        if {[llength $timing] > 0} {
+            dict set pin timing $timing
+        }
+        lappend pins $pin
+    }
+    return [dict create name tewa_tt_1p20V_27C process mos_tt voltage 1.2 \
+        temperature 27 index_slew $slews index_load $loads \
+        cells [list [dict create name demo_or2 area 7.2576 leakage {{{} 10}} \
+            pins $pins]]]
+}
+
+# Write a library and return the max_capacitance of each output, by pin name
+proc maxCapacitance {lib} {
+    set file [file join [temporaryDirectory] limit.lib]
+    ::tewa::liberty::write $file $lib
+    set channel [open $file r]
+    set text [read $channel]
+    close $channel
+    file delete $file
+    set result {}
+    foreach {all pin value} [regexp -all -inline \
+            {pin \((\w+)\) \{[^\}]*?max_capacitance : ([^;]+);} $text] {
+        dict set result $pin $value
+    }
+    return $result
+}
+
+# Transition rows at the largest slew: under, at and over max_transition at the largest load
+set below {0.1 0.2 0.3 0.4 0.5 2.4074 2.5073}
+set equal {0.1 0.2 0.3 0.4 0.5 2.4074 2.5074}
+set above {0.1 0.2 0.3 0.4 0.5 2.4074 2.5075}
+
+# Rows that cross max_transition at 0.144 pF and at 0.24 pF
+set early {0.1 0.2 0.3 0.4 1.5074 3.5074 4.0}
+set late {0.1 0.2 0.3 0.4 0.5 1.5074 3.5074}
 
 test liberty-table-1 {points become rows of slew and columns of load} -body {
     ::tewa::liberty::table {0.1 0.2} {0.01 0.02 0.03} \
@@ -273,10 +351,10 @@ test liberty-read-5 {a table value that is not a number is an error with its lin
 } -returnCodes error -match glob -result {*value.lib line * "0.03s3" is not a finite number}
 
 test liberty-read-6 {the kit's library gives its operating point and grid} -body {
-    set kit [::tewa::liberty::read $kitLiberty sg13g2_nor2_1]
-    list [dict get $kit voltage] [dict get $kit temperature] \
-        [llength [dict get $kit cells]] [dict get $kit index_slew] \
-        [dict get $kit index_load]
+    set library [kitNor2]
+    list [dict get $library voltage] [dict get $library temperature] \
+        [llength [dict get $library cells]] [dict get $library index_slew] \
+        [dict get $library index_load]
 } -result [list 1.2 25 1 $slews $loads]
 
 test liberty-read-7 {a cell that the file lacks is an error} -body {
@@ -284,7 +362,7 @@ test liberty-read-7 {a cell that the file lacks is an error} -body {
 } -returnCodes error -match glob -result {*has no cell nokit_nor2_1}
 
 test liberty-delay-1 {a grid point gives the kit's table value} -body {
-    set arc [::tewa::liberty::arc $kit sg13g2_nor2_1 Y A]
+    set arc [::tewa::liberty::arc [kitNor2] sg13g2_nor2_1 Y A]
     ::tewa::liberty::specify_delay $arc cell_rise 0.0186 0.001
 } -result 0.0419479
 
@@ -292,23 +370,23 @@ test liberty-delay-2 {a point between grid points is bilinear} -body {
     # A quarter of the way from slew 0.0186 to 0.0966 and three quarters from load
     # 0.001 to 0.0234: 0.1875 * 0.0419479 + 0.5625 * 0.172917 + 0.0625 * 0.0656106
     # + 0.1875 * 0.20404 = 0.14748920625
-    set arc [::tewa::liberty::arc $kit sg13g2_nor2_1 Y A]
+    set arc [::tewa::liberty::arc [kitNor2] sg13g2_nor2_1 Y A]
     expr {abs([::tewa::liberty::specify_delay $arc cell_rise 0.0381 0.0178]
         - 0.14748920625) < 1e-12}
 } -result 1
 
 test liberty-delay-3 {the far corner of the grid gives its own value} -body {
-    set arc [::tewa::liberty::arc $kit sg13g2_nor2_1 Y A]
+    set arc [::tewa::liberty::arc [kitNor2] sg13g2_nor2_1 Y A]
     ::tewa::liberty::specify_delay $arc cell_fall 2.5074 0.3
 } -result 1.93182
 
 test liberty-delay-4 {a slew just below the grid is an error} -body {
-    set arc [::tewa::liberty::arc $kit sg13g2_nor2_1 Y A]
+    set arc [::tewa::liberty::arc [kitNor2] sg13g2_nor2_1 Y A]
     ::tewa::liberty::specify_delay $arc cell_rise 0.0185 0.001
 } -returnCodes error -match glob -result {*slew 0.0185 is outside the table*}
 
 test liberty-delay-5 {a load just above the grid is an error} -body {
-    set arc [::tewa::liberty::arc $kit sg13g2_nor2_1 Y A]
+    set arc [::tewa::liberty::arc [kitNor2] sg13g2_nor2_1 Y A]
     ::tewa::liberty::specify_delay $arc cell_rise 0.0186 0.3001
 } -returnCodes error -match glob -result {*load 0.3001 is outside the table*}
 
@@ -326,12 +404,117 @@ test liberty-delay-6 {each conditional arc of a written library keeps its own ta
     file delete $file
 } -result {0.05872 0.07872}
 
-test liberty-delay-7 {an arc that is not unique is an error} -body {
+test liberty-delay-7 {an arc that matches none is an error} -body {
     set file [file join [temporaryDirectory] when.lib]
     ::tewa::liberty::write $file [sample]
     ::tewa::liberty::arc [::tewa::liberty::read $file] demo_and2 Y A
 } -cleanup {
     file delete $file
 } -returnCodes error -match glob -result {*has 0 arcs from A with when ""*}
+
+test liberty-delay-8 {an arc that matches more than once is an error} -body {
+    set file [file join [temporaryDirectory] twice.lib]
+    set lib [sample]
+    set cells [dict get $lib cells]
+    set pins [dict get [lindex $cells 1] pins]
+    set timing [dict get [lindex $pins 0] timing]
+    lappend timing [lindex $timing 0]
+    lset pins 0 [dict replace [lindex $pins 0] timing $timing]
+    lset cells 1 [dict replace [lindex $cells 1] pins $pins]
+    dict set lib cells $cells
+    ::tewa::liberty::write $file $lib
+    ::tewa::liberty::arc [::tewa::liberty::read $file] demo_and2 Y A B
+} -cleanup {
+    file delete $file
+} -returnCodes error -result {liberty arc: cell demo_and2 pin Y has 2 arcs from A with when "B", expected one}
+
+test liberty-limit-1 {a transition just under max_transition at the largest load keeps that load} -body {
+    maxCapacitance [limitLibrary [list Y [list [list rise_transition $below]]]]
+} -result {Y 0.3}
+
+test liberty-limit-2 {a transition exactly at max_transition at the largest load keeps that load} -body {
+    maxCapacitance [limitLibrary [list Y [list [list rise_transition $equal]]]]
+} -result {Y 0.3}
+
+test liberty-limit-3 {a transition just over max_transition at the largest load gives a load just under it} -body {
+    # 0.18 + (2.5074 - 2.4074) / (2.5075 - 2.4074) * 0.12 = 0.29988012, rounded down
+    maxCapacitance [limitLibrary [list Y [list [list fall_transition $above]]]]
+} -result {Y 0.29988}
+
+test liberty-limit-4 {a transition at max_transition at the least load gives the least load} -body {
+    maxCapacitance [limitLibrary [list Y [list [list rise_transition \
+        {2.5074 2.6 2.7 2.8 2.9 3.0 3.1}]]]]
+} -result {Y 0.001}
+
+test liberty-limit-5 {a transition over max_transition at the least load is an error} -body {
+    maxCapacitance [limitLibrary [list Y [list [list rise_transition \
+        {2.5075 2.6 2.7 2.8 2.9 3.0 3.1}]]]]
+} -returnCodes error -result {liberty write: cell demo_or2 pin Y arc from A rise_transition is 2.5075 at the least load, above max_transition 2.5074}
+
+test liberty-limit-6 {the lower of rise and fall transition limits is taken in either order} -body {
+    list [maxCapacitance [limitLibrary [list Y [list \
+            [list rise_transition $early fall_transition $late]]]]] \
+        [maxCapacitance [limitLibrary [list Y [list \
+            [list rise_transition $late fall_transition $early]]]]]
+} -result {{Y 0.144} {Y 0.144}}
+
+test liberty-limit-7 {the lower limit of two arcs is taken in either order} -body {
+    list [maxCapacitance [limitLibrary [list Y [list \
+            [list rise_transition $early] [list rise_transition $late]]]]] \
+        [maxCapacitance [limitLibrary [list Y [list \
+            [list rise_transition $late] [list rise_transition $early]]]]]
+} -result {{Y 0.144} {Y 0.144}}
+
+test liberty-limit-8 {two outputs keep their own limits in either order} -body {
+    list [maxCapacitance [limitLibrary [list \
+            Y [list [list rise_transition $early]] Z [list [list fall_transition $late]]]]] \
+        [maxCapacitance [limitLibrary [list \
+            Z [list [list fall_transition $late]] Y [list [list rise_transition $early]]]]]
+} -result {{Y 0.144 Z 0.24} {Z 0.24 Y 0.144}}
+
+test liberty-limit-9 {a row that falls back under max_transition and crosses again is limited at its first crossing} -body {
+    # 0.0234 + (2.5074 - 0.2) / (2.6 - 0.2) * 0.0156 = 0.0383981
+    maxCapacitance [limitLibrary [list Y [list [list rise_transition \
+        {0.1 0.2 2.6 2.4 2.45 2.5 2.6}]]]]
+} -result {Y 0.0383981}
+
+test liberty-limit-10 {an output without timing arcs keeps the largest load} -body {
+    maxCapacitance [limitLibrary [list Y {}]]
+} -result {Y 0.3}
+
+test liberty-limit-11 {a transition table with a short row is an error, not a limit} -body {
+    set lib [limitLibrary [list Y [list [list rise_transition $early]]]]
+    set cells [dict get $lib cells]
+    set pins [dict get [lindex $cells 0] pins]
+    set arc [lindex [dict get [lindex $pins 2] timing] 0]
+    dict set arc rise_transition [lreplace [dict get $arc rise_transition] end end \
+        [lrange $early 0 end-1]]
+    lset pins 2 [dict replace [lindex $pins 2] timing [list $arc]]
+    lset cells 0 [dict replace [lindex $cells 0] pins $pins]
+    dict set lib cells $cells
+    maxCapacitance $lib
+} -returnCodes error -result {liberty write: cell demo_or2 pin Y arc from A rise_transition row 7 has 6 values, expected 7}
+
+test liberty-limit-12 {acla_dyn_x1 at tt is limited where a transition reaches max_transition} -body {
+    set file [file join $libertyRoot lib tt acla_dyn_x1.lib]
+    set lib [::tewa::liberty::read $file]
+    set limit [dict get [maxCapacitance $lib] Y]
+
+    # Every transition table holds at the limit and one passes it 10 aF above
+    set worst {}
+    foreach load [list $limit [expr {$limit + 1e-5}]] {
+        set most 0
+        foreach arc [dict get [lindex [dict get [lindex [dict get $lib cells] 0] pins] end] timing] {
+            foreach kind {rise_transition fall_transition} {
+                if {[dict exists $arc $kind]} {
+                    set value [::tewa::liberty::specify_delay $arc $kind 2.5074 $load]
+                    set most [expr {max($most, $value)}]
+                }
+            }
+        }
+        lappend worst [expr {$most <= 2.5074}]
+    }
+    list $limit $worst
+} -result {0.174615 {1 0}}
 
 cleanupTests
