@@ -13,12 +13,12 @@ An independent review of the TEWA plan found the faults below by working through
      - Fix
      - Coverage
    * - R1
-     - The retention bench held every input low. With U at 0 V, Mx has no source and Y cannot rise, and neighbour inputs held at 0 V break the loop through the neighbours. At tt 125 C a cell with a 4 um Mpre, a 1 um Mdis and 0.15 um elsewhere lasts the whole 1 ms window in that state, but it fires after 0.91 us once U is high and its neighbour inputs follow its own Y.
+     - The retention bench held every input low. With U at 0 V, Mx has no source and Y cannot rise, and neighbour inputs held at 0 V break the loop through the neighbours, so a cell that fires within a microsecond once U is high and its neighbour inputs follow its own Y still lasts the whole window.
      - High
      - Each cell is held in evaluation with U high, M low, the enables on and every neighbour input tied to the cell's Y. A false trigger is x below VDD/2 or Y above VDD/2.
      - The bench ``retention`` (signoff's spec rows ``retention_*``) and the unit tests ``retention-state-1`` to ``retention-state-3``, which check that the bench ties each cell's neighbour inputs to its own output. acla_dyn_x1 and acla_dir_x1 miss the limit at 125 C and stay pending with their figures (Retention, Sizing attempts).
    * - R2
-     - At 125 C the ratio of pmos to nmos off current is 0.75 at tt, 1.28 at ss and 1.24 at ff, but 8.8 at sf and 0.094 at fs. A cell balanced at ff fires on Y after about 2 us at sf and on x after about 0.5 us at fs.
+     - At 125 C the ratio of pmos to nmos off current moves far more between the skewed corners sf and fs than between tt, ss and ff. A cell whose floating nodes are balanced at ff therefore fires on Y at sf and on x at fs.
      - High
      - Corners sf and fs are added at 1.2 V and 125 C, without Liberty, and retention is judged at all five corners.
      - The retention rows run at all five corners. prop_or_kp_x1 failed at sf 125 C until M7 was narrowed to 0.15 um, and now holds everywhere.
@@ -36,7 +36,7 @@ An independent review of the TEWA plan found the faults below by working through
      - Rows flipped about the x axis bring Y of one row and Y of the next onto the same fixed Metal2 track, so the extracted array fails LVS. Metal at a cell's side also breaks the LEF rule for row cells.
      - High
      - Array pins are on Metal1 and no metal reaches a side. Y, YN and YS sit at distinct x positions, symmetric about the cell centre, and alternate rows of a compact array are rotated by 180 degrees so that each link joins Y to YN or YS. The array generator or the router draws the links.
-     - The lef check of ``signoff`` on each cell judges the pin layer, the sides and the pin positions. LVS of the extracted acla_array8 against its generated schematic is pending (``array:acla_array8``).
+     - The lef check of ``signoff`` judges the pin layer and the sides, but not the pin positions. The unit tests ``pins-built-*`` compare the pin table of the specification with each built LEF and require the link columns to be at least 0.50 µm apart. LVS of the extracted acla_array8 against its generated schematic is pending (``array:acla_array8``).
    * - R6
      - A compact 16 x 16 macro would have to pass 768 U, M and Y nets across its edge, while Metal2 and Metal3 give about 448 tracks at an 11-site W_A. It would need 21 sites, which makes acla_dyn_x1 larger than the kit's static equivalent.
      - High
@@ -48,12 +48,12 @@ An independent review of the TEWA plan found the faults below by working through
      - The RC array is read on flat fronts, which give 2.0 ns and 1.50 ns a step at the centre and gamma = 1.333. The cells are read on a three-wide staircase with gamma = T_C / (T_S - T_C), and a gamma outside 1 to 2 is an error.
      - gamma_rc against an event model of the RC array, and unit tests of the p-norm at gamma 1, just under 2, 2 and outside the range (``tewa:spec:gamma_rc``, ``tewa:spec:gamma_cell``, pending).
    * - R8
-     - If U is still high when DIS rises, a fired cell conducts from U through Mx and Mdis to VSS. The current is 63 uA at tt 27 C and 112 uA at ff -40 C for at least 50 ps, which is 3 fC to 6 fC against about 10 fC from equation (2).
+     - If U is still high when DIS rises, a fired cell conducts from U through Mx and Mdis to VSS for as long as the two overlap, a charge comparable with the node charge of equation (2).
      - Medium
      - U and M fall before DIS rises, and PRE_N falls only after DIS is high, with the reverse order at the end of precharge. prch_drv_x4 derives this order from one input, and the die gates U and M with the evaluation phase.
-     - The energy bench, which applies this order (``tewa:spec:energy_eq2``, pending), and a logic run of prch_drv_x4 that shows PRE_N falling after DIS rises (``library:prch_drv_x4``, pending).
+     - The energy bench, which applies this order (``tewa:spec:energy_eq2``, pending), and the unit tests ``driver-extracted-*``, which run the extracted prch_drv_x4 at all five corners with equal and unequal loads of 50 fF and 300 fF and require DIS to rise before PRE_N falls and PRE_N to rise before DIS falls.
    * - R9
-     - A kit buffer on U adds about 5.7 fJ of internal energy and 3.3 fJ of input charge per edge, against about 19 fJ from equation (2). Capacitance taken at an operating point also undercounts Y by about 22 %.
+     - A kit buffer on U adds its own internal energy and input charge to every edge, a large share of what equation (2) gives for the cell. Capacitance taken at an operating point also undercounts Y, whose devices change state over the swing.
      - Medium
      - U, M, DIS and PRE_N come from ideal sources, and each source's charge is reported. Each node capacitance is the extracted wiring plus the device charge over a full-swing ramp of that node, in a separate run.
      - The energy bench with ideal sources and the ramp run (``tewa:spec:energy_eq2``, pending), and a hand calculation of one node's capacitance to compare with the ramp run.
