@@ -11,18 +11,20 @@ TEWA    := bin/tewa
 SIGNOFF := signoff
 STAGE   := scripts/stage
 PYTHON  := $(or $(PYTHON_EXE),python3)
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-CHAR_RUNS := $(foreach cell,$(CELLS),$(addprefix char.$(cell).,$(CORNERS)))
-word_of = $(word $(2),$(subst ., ,$(1)))
+# Sources that every build and every characterisation reads
+TOOL_SOURCES := tewa.tcl bin/tewa $(wildcard tcl/*.tcl) signoff/tewa.toml signoff/tewa.limits.toml
+BUILT        := $(CELLS:%=build/stamp/%.built)
+LIBS         := $(foreach corner,$(CORNERS),$(CELLS:%=build/lib/$(corner)/%.lib))
 
-.PHONY: all views build frame char char-runs $(CHAR_RUNS) verilog verilog-from-new \
-	check signoff test pending clean
+.PHONY: all views build frame char verilog verilog-from-new check signoff test retain \
+	interactive pending clean
 
 all: views
 
 # Build and characterise into build/, then copy the views that are committed
-views: build
-	$(MAKE) -j $(JOBS) char-runs
+views: $(LIBS)
 	$(MAKE) verilog-from-new
 	mkdir -p lef verilog $(addprefix lib/,$(CORNERS))
 	cp $(CELLS:%=build/lef/%.lef) lef/
@@ -30,28 +32,31 @@ views: build
 	cp $(CELLS:%=build/verilog/%.v) verilog/
 	cp build/doc/areas.rst doc/areas.rst
 
-build: $(addprefix build.,$(CELLS))
+build: $(BUILT)
 
-build.%:
+.SECONDEXPANSION:
+build/stamp/%.built: $$(wildcard cells/%/*) $(TOOL_SOURCES)
 	$(TEWA) build $*
+	@mkdir -p $(dir $@) && touch $@
+
+# Characterise one cell at one corner once its build is newer than the Liberty
+define char_rule
+build/lib/$(1)/%.lib: build/stamp/%.built
+	$$(TEWA) char $$* -corner $(1) -temp $$(TEMP_$(1))
+endef
+$(foreach corner,$(CORNERS),$(eval $(call char_rule,$(corner))))
 
 # Check the frame of every built cell against the specification
-frame:
+frame: $(BUILT)
 	$(PYTHON) scripts/frame.py cell $(CELLS:%=build/gds/%.gds)
 
-char: build
-	$(MAKE) -j $(JOBS) char-runs
-
-char-runs: $(CHAR_RUNS)
-
-$(CHAR_RUNS):
-	$(TEWA) char $(call word_of,$@,2) -corner $(call word_of,$@,3) -temp $(TEMP_$(call word_of,$@,3))
+char: $(LIBS)
 
 # Verilog delays come from the committed typical Liberty
-verilog:
+verilog: $(BUILT)
 	for cell in $(CELLS); do $(TEWA) verilog $$cell || exit 1; done
 
-verilog-from-new:
+verilog-from-new: $(CELLS:%=build/lib/tt/%.lib)
 	for cell in $(CELLS); do $(TEWA) verilog $$cell -lib build/lib/tt/$$cell.lib || exit 1; done
 
 signoff:
@@ -60,19 +65,34 @@ signoff:
 test:
 	tclsh tests/all.tcl
 
+# Retention at the typical corner, the shell form of the command in the README
+retain: $(BUILT)
+	$(TEWA) retain -corners tt -temps '{-40 27 125}'
+
+# Start Magic as the README does and give it one command on its input
+interactive: $(BUILT)
+	@test -f "$(MAGICRC)" || { echo "interactive: no Magic start-up file under PDK_ROOT"; exit 1; }
+	@mkdir -p build/logs
+	printf 'tewa verilog acla_dyn_x1\nquit -noprompt\n' | \
+		magic -dnull -noconsole -rcfile $(MAGICRC) tewa.tcl > build/logs/interactive.log 2>&1
+	grep -q '^tewa: wrote build/verilog/acla_dyn_x1.v' build/logs/interactive.log || \
+		{ echo "interactive: tewa verilog did not run inside Magic (build/logs/interactive.log)"; exit 1; }
+
 pending:
 	@echo "== open items (signoff/pending)"
 	@cat signoff/pending
 
-# Everything that CI runs, stage by stage; the block is placed and routed with the
-# committed Liberty alongside characterisation, and the pending list is printed whatever fails
+# Everything that CI runs, stage by stage. The block is placed and routed with the
+# committed Liberty alongside characterisation, and the pending list is printed
+# whatever fails. The last stage runs make itself, which now only copies views.
 check:
 	@status=0; \
 	$(STAGE) build $(MAKE) build || status=1; \
 	[ $$status = 0 ] && { $(STAGE) frame $(MAKE) frame || status=1; }; \
-	[ $$status = 0 ] && { $(STAGE) characterisation-and-block $(MAKE) -j $(JOBS) char-runs verilog block-flow || status=1; }; \
+	[ $$status = 0 ] && { $(STAGE) characterisation-and-block $(MAKE) -j $(JOBS) char verilog block || status=1; }; \
 	[ $$status = 0 ] && { $(STAGE) signoff $(MAKE) signoff || status=1; }; \
 	$(STAGE) tests $(MAKE) test || status=1; \
+	[ $$status = 0 ] && { $(STAGE) commands $(MAKE) retain interactive views || status=1; }; \
 	$(MAKE) --no-print-directory pending; \
 	exit $$status
 

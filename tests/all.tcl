@@ -14,6 +14,23 @@ foreach line [split [read $handle] \n] {
 }
 close $handle
 
+# Stop at once when the cells are not built, since many cases read their views
+set handle [open [file join $root signoff tewa.toml]]
+regexp -line {^cells\s*=\s*\[(.*)\]} [read $handle] -> cellList
+close $handle
+set unbuilt {}
+foreach cell [regexp -all -inline {[a-z0-9_]+} $cellList] {
+    foreach view [list build/xschem/$cell.spice build/extracted/$cell.spice build/lef/$cell.lef] {
+        if {![file exists [file join $root $view]]} {
+            lappend unbuilt $view
+        }
+    }
+}
+if {[llength $unbuilt]} {
+    puts "make test needs the built cells ([lindex $unbuilt 0] is missing): run make build first"
+    exit 1
+}
+
 set scratch [file join $root build tests]
 file delete -force $scratch
 file mkdir $scratch

@@ -61,20 +61,29 @@ prch_drv_x4 (21 sites) and prop_or_kp_x1 (14 sites) are row cells.
 ## Tools
 
 TEWA needs Magic, Netgen, xschem, ngspice, KLayout's Python module
-(`$PYTHON_EXE`), OpenSTA (`sta`), tclsh 8.6, gnuplot (for the plots of
-`tewa retain`) and the IHP SG13G2 kit under `$PDK_ROOT`. It also needs `signoff`, the sign-off command installed on the
-machine: it judges DRC, abutment, LVS, extraction, LEF, Liberty, arcs,
-logic, the committed views and the planted faults. Only a last line of
-`SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that
-failed is listed in `signoff/pending`.
+(`$PYTHON_EXE`), OpenSTA (`sta`), OpenROAD-flow-scripts (`$FLOW_HOME`),
+tclsh 8.6, gnuplot (Debian's `gnuplot-nox`, for the plots of
+`tewa retain`), Icarus Verilog and the IHP SG13G2 kit under `$PDK_ROOT`.
+`.ci/run` installs gnuplot and Icarus Verilog from Debian's packages when
+they are missing.
+
+It also needs `signoff`, the sign-off command installed on the machine. It
+judges DRC, abutment, LVS, extraction, LEF, Liberty, arcs, logic, the
+committed views, the specification's benches and the planted faults. Only a
+last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that
+everything that failed is listed in `signoff/pending`.
 
 ## Set-up
 
     make          # build every view of every cell and update lef/, lib/ and verilog/
     make check    # everything that CI runs: build, characterise, signoff, tests
+    make test     # the unit tests alone, on cells already built
 
-`make check` builds into `build/` only and compares the committed views with
-the rebuilt ones. Run `make` and commit its views after you change a cell.
+`make check` builds into `build/` and lets signoff compare the committed
+views with the rebuilt ones. Run `make` and commit its views after you
+change a cell. Builds and characterisations are file targets, so `make`
+after `make check` only copies the views. The unit tests need the built
+cells and stop with one line that says so when `build/` lacks them.
 
 ## The tewa command
 
@@ -84,24 +93,31 @@ Start Magic from the project root with TEWA loaded:
 
 This defines `tewa` in Magic's Tcl interpreter. `bin/tewa` runs the same
 interpreter in batch with one command, for example
-`bin/tewa char acla_dyn_x1 -corner ss -temp 125`.
+`bin/tewa char acla_dyn_x1 -corner ss -temp 125`. It prints TEWA's own
+lines as they come and keeps Magic's output in `build/logs/`, whose path it
+prints when a command fails. A list argument is quoted once for the shell,
+for example `bin/tewa retain -temps '{-40 27 125}'` or
+`bin/tewa retain -temps '-40 27 125'`.
 
 | Command | What it does |
 |---|---|
 | `tewa build CELL` | netlists the schematic, writes GDS and LEF from the layout, calls `signoff extract` (extraction and LVS) and writes the Verilog model |
-| `tewa char CELL -corner C -temp T` | characterises the extracted netlist in one ngspice session and writes `build/lib/C/CELL.lib` |
+| `tewa char CELL -corner C ?-temp T? ?-out DIR?` | characterises the extracted netlist in one ngspice session, prints its progress by arcs, and writes `build/lib/C/CELL.lib`; a temperature other than the corner's goes to `build/lib/C_TC/` |
 | `tewa verilog CELL` | writes the Verilog model with specify delays from the typical Liberty |
-| `tewa retain -temps {-40 27 125}` | runs the retention bench at every corner and writes `build/retain/retention.md` and a plot of x and Y against time at 125 C for each corner |
+| `tewa retain ?-temps {-40 27 125}? ?-corners {tt ss}?` | runs the retention bench, writes `build/retain/retention.md` with a verdict for every figure against the specification's limit, and a plot of each waiting node against time for each corner and temperature; it fails when a figure misses its limit |
 
 `tewa build` also reports the n and p diffusion area on each dynamic node,
 and writes the table that `doc/spec.rst` includes. `tewa wave`, `tewa gamma`
 and `tewa die` are not built yet and stop with an error that names their
 pending row.
 
-Each run works in its own folder under `build/run` and moves a result into
-place only when it is complete, so a failed run leaves earlier results
-untouched. An unknown cell, a corner that the specification lacks or a
-missing extracted netlist stops the command with a message.
+Each run works in its own folder under `build/run` and moves its results
+into place only when the last step has passed, so a failed run leaves
+earlier results untouched. The newest failed folder of each kind is kept
+for its logs. An unknown cell, a corner that the specification lacks, a
+garbled layout file or a missing extracted netlist stops the command with a
+message that names the cause. A partial retention run (one corner, say)
+replaces only its own rows of the table and its own plots.
 
 ## Routed block
 
@@ -117,19 +133,31 @@ characterisation, with the committed LEF and Liberty views.
 
 ## Characterisation
 
-`tewa char` writes one deck for a cell and corner. It loads the kit's models
-as signoff does (`cornerMOSlv.lib`, `.option klu method=gear reltol=1e-3`),
-runs every arc over the kit's 7 x 7 grid of input slew and load with
-`alter` in a `.control` block, one thread, and measures the waveforms in
-Tcl: 50 % delays, 20 % to 80 % slews, input capacitance as charge over swing,
-leakage in driven states, and switching energy above the final state's
-static current. Dynamic cells start every run with a precharge, and their
-inputs only rise during evaluation.
+`tewa char` writes one deck for a cell and corner. It runs every arc over
+the kit's 7 x 7 grid of input slew and load with `alter` in a `.control`
+block, one thread, and measures the waveforms in Tcl: 50 % delays, 20 % to
+80 % slews, input capacitance as charge over swing, leakage in driven
+states, and switching energy above the final state's static current.
+Dynamic cells start every run with a precharge, and their inputs only rise
+during evaluation.
+
+The deck loads the kit's models as signoff does (`cornerMOSlv.lib`,
+`.option klu method=gear reltol=1e-3`) and adds `trtol=0.05`, which
+tightens the time step on fast edges. Without it, a comparison run of
+acla_dyn_x1 at tt (the deck of `tewa char acla_dyn_x1 -corner tt` with and
+without the option) moved the fastest DIS fall delay by 2.6 ps (19 %) and
+other table points by up to 8.7 ps, so the option stays.
+
+Each output's `max_capacitance` is the largest load at which every one of
+its transition tables stays within the library's `max_transition` at the
+largest input slew.
 
 The Verilog model of a dynamic cell keeps the precharged state of x, so a
 simulation that starts with a precharge has no unknown loops. Its specify
 delays are the typical Liberty's at an input slew of 0.0966 ns and a load of
-0.0234 pF.
+0.0234 pF. An edge that has no arc in the Liberty file gets a delay of zero,
+marked in a comment. The fall of Y from U, M and the neighbour inputs is such
+an edge, because in a legal cycle Y falls only through DIS.
 
 ## Documents
 
