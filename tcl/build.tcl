@@ -164,10 +164,10 @@ proc ::tewa::build::report_areas {cell folder} {
     if {![dict exists $setup dynamic]} {
         return 0
     }
-    set areas [::tewa::areas::measure [file join $folder extracted $cell.spice] [dict get $setup dynamic]]
+    set areas [::tewa::areas::measure $cell $folder [file join $folder extracted $cell.spice] [dict get $setup dynamic]]
     set handle [open [file join $folder $cell.areas] w]
     dict for {node area} $areas {
-        puts $handle [list $cell $node [dict get $area n] [dict get $area p]]
+        puts $handle [list $cell $node [format %.6f [dict get $area n]] [format %.6f [dict get $area p]]]
         ::tewa::say [format "%s node %s: n diffusion %.4f um2, p diffusion %.4f um2" $cell $node [dict get $area n] [dict get $area p]]
     }
     close $handle

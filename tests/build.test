@@ -173,54 +173,190 @@ test build-mag-18 {a label on a layer that the technology lacks is refused} -bod
     buildMag [buildVariant build_mag_good.mag {rlabel metal1 0 0 100 20 1 VSS} {rlabel metall 0 0 100 20 1 VSS}]
 } -match glob -result {*:24: label layer 'metall' is not a type*}
 
-test build-areas-1 {areas sum each node's drains and sources, with a continued line, by kind} -body {
-    # x: n from X0's drain (ad 0.1 um2), p from X1's drain (ad 0.3 um2, on the continuation line)
-    # Y: p from X2's drain (ad 50 fm2 = 0.05 um2), n from X3's source (as 25 fm2 = 0.025 um2)
-    set areas [::tewa::areas::measure [file join $buildCases build_areas_good.spice] {x Y}]
-    lmap {node area} $areas {list $node [format %.4f [dict get $area n]] [format %.4f [dict get $area p]]}
-} -result {{x 0.1000 0.3000} {Y 0.0250 0.0500}}
+# Find nodes of a case netlist in a case extraction
+proc areasMatch {extraction netlist nodes} {
+    set layout [::tewa::areas::extraction $extraction]
+    set drawn [::tewa::areas::circuit $netlist]
+    ::tewa::areas::match $layout $drawn $nodes $extraction $netlist
+}
 
-test build-areas-2 {a device line with three terminals is an error that names the file and line} -body {
-    ::tewa::areas::measure [file join $buildCases build_areas_garbled.spice] {x Y}
-} -returnCodes error -match glob -result {areas: *build_areas_garbled.spice:6: a device of model 'ad=50f', which the area report does not know in 'X2 Y x VDD sg13_lv_pmos*}
+# Write a copy of a case with whole lines exchanged at once, and return its path
+proc areasVariant {case pairs} {
+    set file [file join $::buildCases $case]
+    if {![file exists $file]} {
+        set file $case
+    }
+    set lines [split [buildRead $file] \n]
+    foreach {from to} $pairs {
+        set count [llength [lsearch -all -exact $lines $from]]
+        if {$count != 1} {
+            error "line '$from' is in $case $count times"
+        }
+    }
+    set lines [lmap line $lines {expr {[dict exists $pairs $line] ? [dict get $pairs $line] : $line}}]
+    set out [file join $::buildScratch variant-[incr ::buildVariants]-[file tail $case]]
+    buildWrite $out [join $lines \n]
+    return $out
+}
 
-test build-areas-3 {a line of a kind that an extracted netlist does not hold is an error} -body {
-    ::tewa::areas::measure [buildVariant build_areas_good.spice {R0 x xa 12.5} {M0 x A VSS VSS nmos w=1u}] {x Y}
-} -returnCodes error -match glob -result {areas: *:8: a line of no kind that the area report reads in 'M0 x A VSS VSS nmos w=1u'}
+proc areasTypes {} {
+    if {![info exists ::areasTypes]} {
+        set pdk $::tewa::pdk
+        set ::areasTypes [::tewa::areas::types [file join [::tewa::pdk_root] $pdk libs.tech magic $pdk.tech]]
+    }
+    return $::areasTypes
+}
 
-test build-areas-4 {a device with no drain area is an error, even off the dynamic nodes} -body {
-    ::tewa::areas::measure [buildVariant build_areas_good.spice \
-        {X3 VSS Y Y VSS sg13_lv_nmos ad=0.2p pd=1.2u as=25f ps=1.2u w=0.15u l=0.13u pre_layout=0} \
-        {X3 VSS Y Y VSS sg13_lv_nmos pd=1.2u as=25f ps=1.2u w=0.15u l=0.13u pre_layout=0}] {x}
-} -returnCodes error -match glob -result {areas: *:7: a device with no ad in*}
+# Sum a saved net at 0.01 um a unit
+proc areasNet {file} {
+    set area [::tewa::areas::net_area $file [areasTypes] 0.01 x]
+    list [format %.4f [dict get $area n]] [format %.4f [dict get $area p]]
+}
 
-test build-areas-5 {a garbled area value is an error} -body {
-    ::tewa::areas::measure [buildVariant build_areas_good.spice \
-        {X2 Y x VDD VDD sg13_lv_pmos ad=50f pd=1.1u as=0.4p ps=1.6u w=0.3u l=0.13u pre_layout=0} \
-        {X2 Y x VDD VDD sg13_lv_pmos ad=5x0f pd=1.1u as=0.4p ps=1.6u w=0.3u l=0.13u pre_layout=0}] {x Y}
-} -returnCodes error -match glob -result {areas: *:6: parameter ad has a value '5x0f' that is not a SPICE number in*}
+set areasPre {device msubckt sg13_lv_pmos 100 500 101 501 l=26 w=60 "VDD" "PRE" 52 0 "a_40_60#" 60 4000,220 "VDD" 60 4000,220}
+set areasInverter {device msubckt sg13_lv_nmos 300 100 301 101 l=26 w=30 "VSS" "a_40_60#" 52 0 "VSS" 30 2220,148 "Y" 30 2220,148}
+set areasNarrow {device msubckt sg13_lv_pmos 10 30 11 31 l=26 w=30 "VDD" "PRE" 52 0 "a_10_10#" 30 2220,148 "VDD" 30 2220,148}
+set areasOther {device msubckt sg13_lv_pmos 50 30 51 31 l=26 w=30 "VDD" "PRE" 52 0 "a_50_10#" 30 2220,148 "VDD" 30 2220,148}
 
-test build-areas-6 {a continuation line at the top is an error} -body {
-    ::tewa::areas::measure [buildVariant build_areas_good.spice {* t, a hand-written netlist in the form of an extracted one} {+ w=1u}] {x Y}
-} -returnCodes error -match glob -result {areas: *:1: a continuation line with no line before it}
+test build-areas-1 {each node of the netlist is found in the layout extraction, whatever its case} -body {
+    areasMatch [file join $buildCases areas_cell.ext] [file join $buildCases areas_cell.spice] {x foot y}
+} -result {x a_40_60# foot a_80_60# y Y}
 
-test build-areas-7 {a capacitor line with a fifth field is an error} -body {
-    ::tewa::areas::measure [buildVariant build_areas_good.spice {Cw0 x VSS 1.5e-17} {Cw0 x VSS 1.5e-17 m=2}] {x Y}
-} -returnCodes error -match glob -result {areas: *:9: a capacitor line that is not NAME NODE NODE VALUE*}
+test build-areas-2 {the match does not follow the order of the devices} -body {
+    set lines [split [buildRead [file join $buildCases areas_cell.ext]] \n]
+    set devices [lsearch -all -inline $lines {device *}]
+    set pairs {}
+    foreach from $devices to [lreverse $devices] {
+        lappend pairs $from $to
+    }
+    areasMatch [areasVariant areas_cell.ext $pairs] [file join $buildCases areas_cell.spice] {x foot}
+} -result {x a_40_60# foot a_80_60#}
 
-test build-areas-8 {every committed cell's extracted netlist is read whole} -body {
+test build-areas-3 {two nets that differ only in width are told apart, in both orders} -body {
+    # The wider device is the second in both files, then the first, then the second
+    # in the netlist and the first in the extraction
+    set narrowSpice {X0 n1 PRE VDD VDD sg13_lv_pmos w=0.15u l=0.13u}
+    set otherSpice {X1 n2 PRE VDD VDD sg13_lv_pmos w=0.15u l=0.13u}
+    set wide [string map {w=30 w=60 {30 2220} {60 2220}} $areasOther]
+    set secondWide [list [areasVariant areas_twin.ext [list $areasOther $wide]] \
+        [areasVariant areas_twin.spice [list $otherSpice [string map {0.15u 0.3u} $otherSpice]]]]
+    set firstWide [list [areasVariant areas_twin.ext [list $areasNarrow [string map {w=30 w=60 {30 2220} {60 2220}} $areasNarrow]]] \
+        [areasVariant areas_twin.spice [list $narrowSpice [string map {0.15u 0.3u} $narrowSpice]]]]
+    set swapped [list [areasVariant areas_twin.ext [list $areasNarrow $wide $areasOther $areasNarrow]] [lindex $secondWide 1]]
+    lmap files [list $secondWide $firstWide $swapped] {
+        areasMatch {*}$files {n1 n2}
+    }
+} -result {{n1 a_10_10# n2 a_50_10#} {n1 a_10_10# n2 a_50_10#} {n1 a_10_10# n2 a_50_10#}}
+
+test build-areas-4 {two nets that nothing tells apart are refused, with both names} -body {
+    areasMatch [file join $buildCases areas_twin.ext] [file join $buildCases areas_twin.spice] {n1}
+} -returnCodes error -match glob -result {areas: nets a_10_10#, a_50_10# of *areas_twin.ext all match node n1 of *areas_twin.spice (with n1, n2), so its diffusion cannot be told apart}
+
+test build-areas-5 {a node that the netlist lacks, or has twice in two cases, is refused} -body {
+    set first {X1 x A foot VSS sg13_lv_nmos ad=55.5f pd=0.74u as=55.5f ps=0.74u w=0.15u l=0.13u pre_layout=0}
+    set second {X2 foot B VSS VSS sg13_lv_nmos ad=55.5f pd=0.74u as=0.1p ps=1.1u w=0.3u l=0.13u pre_layout=0}
+    set cased [areasVariant areas_cell.spice [list $first [string map {foot X} $first] $second [string map {foot X} $second]]]
+    list [catch {areasMatch [file join $buildCases areas_cell.ext] [file join $buildCases areas_cell.spice] {x q}} one] $one \
+        [catch {areasMatch [file join $buildCases areas_cell.ext] $cased {x}} two] $two
+} -match glob -result {1 {areas: node q is on no MOS device of *areas_cell.spice} 1 {areas: node x names nets x, X of *areas_cell.spice, which differ only in case}}
+
+test build-areas-6 {a node that the layout extraction lacks is refused} -body {
+    set moved [string map {{"VSS" "a_40_60#" 52} {"VSS" "B" 52}} $areasInverter]
+    areasMatch [areasVariant areas_cell.ext [list $areasInverter $moved]] [file join $buildCases areas_cell.spice] {x}
+} -returnCodes error -match glob -result {areas: *areas_cell.ext has no net that matches node x of *areas_cell.spice}
+
+test build-areas-7 {an extraction that differs from the netlist away from the nodes is refused} -body {
+    set extra "node \"a_900_900#\" 0 1 900 900 pdif 0 0 0 0 0 0\ndevice msubckt sg13_lv_pmos 900 900 901 901\
+        l=26 w=30 \"a_900_900#\" \"a_900_900#\" 52 0 \"a_900_900#\" 30 0 \"a_900_900#\" 30 0"
+    areasMatch [areasVariant areas_cell.ext [list $areasInverter "$areasInverter\n$extra"]] \
+        [file join $buildCases areas_cell.spice] {x foot}
+} -returnCodes error -match glob -result {areas: the devices of *areas_cell.ext do not match those of *areas_cell.spice net for net}
+
+test build-areas-8 {a device record short of a terminal names its file and line} -body {
+    set short [string range $areasInverter 0 [expr {[string last { "Y"} $areasInverter] - 1}]]
+    ::tewa::areas::extraction [areasVariant areas_cell.ext [list $areasInverter $short]]
+} -returnCodes error -match glob -result {areas: *areas_cell.ext:30: a MOS device that is not a substrate, a gate and two terminals*}
+
+test build-areas-9 {a node record short of a class area is refused} -body {
+    set line {node "a_40_60#" 2 60.25 40 60 ndif 0 0 0 0 9000 700}
+    ::tewa::areas::extraction [areasVariant areas_cell.ext [list $line [string range $line 0 end-4]]]
+} -returnCodes error -match glob -result {areas: *areas_cell.ext:15: a node record that is not NAME R C X Y TYPE*}
+
+test build-areas-10 {an unbalanced quote, a subcell and a record of no known kind are refused} -body {
+    set equiv {equiv "Y" "Y_1"}
+    lmap replacement [list {equiv "Y "Y_1"} {use inv inv_0 /cells} {killnode "Y"}] {
+        catch {::tewa::areas::extraction [areasVariant areas_cell.ext [list $equiv $replacement]]} message
+        regsub {^areas: .*areas_cell.ext:} $message {} message
+        set message
+    }
+} -result {{23: an unbalanced quote (line 'equiv "Y "Y_1"')} {23: a subcell, and the area report reads flat cells only (line 'use inv inv_0 /cells')} {23: a line of no kind that the area report reads (line 'killnode "Y"')}}
+
+test build-areas-11 {a device of a model that the report does not read is refused} -body {
+    ::tewa::areas::extraction [areasVariant areas_cell.ext [list $areasPre [string map {sg13_lv_pmos sg13_lv_pmosx} $areasPre]]]
+} -returnCodes error -match glob -result {areas: *areas_cell.ext:26: a device 'msubckt sg13_lv_pmosx', which the area report does not read*}
+
+test build-areas-12 {a missing extraction is refused} -body {
+    ::tewa::areas::extraction [file join $buildScratch nosuch.ext]
+} -returnCodes error -match glob -result {areas: cannot read the layout extraction *nosuch.ext}
+
+test build-areas-13 {a port with no node record is refused} -body {
+    ::tewa::areas::extraction [areasVariant areas_cell.ext [list {node "B" 0 10 220 20 m1 0 0 0 0 1600 160} {}]]
+} -returnCodes error -match glob -result {areas: *areas_cell.ext:10: port B has no node record*}
+
+test build-areas-14 {a netlist with a resistor is refused, because the resistor splits a net} -body {
+    ::tewa::areas::circuit [file join $buildCases build_areas_good.spice]
+} -returnCodes error -match glob -result {areas: *build_areas_good.spice:8: a resistor, which splits a net*}
+
+test build-areas-15 {a device line with three terminals names its file and line} -body {
+    ::tewa::areas::circuit [file join $buildCases build_areas_garbled.spice]
+} -returnCodes error -match glob -result {areas: *build_areas_garbled.spice:6: a device of model 'ad=50f', which the area report does not know*}
+
+test build-areas-16 {a netlist with no .subckt line, or with a continuation at its top, is refused} -body {
+    set first {* t, a hand-written netlist in the form of an extracted one}
+    list [catch {::tewa::areas::circuit [areasVariant areas_cell.spice {{.subckt t A B PRE Y VDD VSS} {}}]} one] $one \
+        [catch {::tewa::areas::circuit [areasVariant areas_cell.spice [list $first {+ w=1u}]]} two] $two
+} -match glob -result {1 {areas: *areas_cell.spice has no .subckt line} 1 {areas: *areas_cell.spice:1: a continuation line with no line before it*}}
+
+test build-areas-17 {a saved net gives n and p diffusion by type and alias, at its magscale} -body {
+    list [areasNet [file join $buildCases areas_net.mag]] \
+        [areasNet [areasVariant areas_net.mag {{<< ndiffc >>} {<< ndcontact >>}}]] \
+        [areasNet [areasVariant areas_net.mag {{tech ihp-sg13g2} "tech ihp-sg13g2\nmagscale 1 2"}]]
+} -result {{0.1000 0.1800} {0.1000 0.1800} {0.0250 0.0450}}
+
+test build-areas-18 {active area that is neither diffusion nor gate is refused with its line} -body {
+    areasNet [areasVariant areas_net.mag {{<< ndiffc >>} {<< nsubdiffcont >>}}]
+} -returnCodes error -match glob -result {areas: *areas_net.mag:20: layer 'nsubdiffcont' on node x is active area that is neither MOS source and drain nor gate*}
+
+test build-areas-19 {a net with no diffusion is refused} -body {
+    areasNet [file join $buildCases areas_net_bare.mag]
+} -returnCodes error -match glob -result {areas: node x has no n or p diffusion in *areas_net_bare.mag}
+
+test build-areas-20 {a garbled rectangle, an unknown layer and a missing end are refused} -body {
+    lmap pair [list {{rect 0 0 30 20} {rect 0 0 30}} {{<< pdiff >>} {<< pdifff >>}} {{<< end >>} {}}] {
+        catch {areasNet [areasVariant areas_net.mag $pair]} message
+        regsub {^areas: \S*areas_net.mag} $message {} message
+        set message
+    }
+} -result {{:11: a line in a layer section that is not 'rect X1 Y1 X2 Y2' of a box with an area (line 'rect 0 0 30')} {:15: layer 'pdifff' is not a type of the technology (line '<< pdifff >>')} { does not end with << end >>}}
+
+test build-areas-21 {the technology names every type that the report maps, and one without them is refused} -body {
+    set tech [file join $buildScratch nokit.tech]
+    buildWrite $tech "tech\n  nokit\nend\n\ntypes\n  active ndiff,ndiffusion\nend\n"
+    list [dict get [areasTypes] ndcontact] [dict get [areasTypes] pdiff] [dict get [areasTypes] metal1] \
+        [catch {::tewa::areas::types $tech} message] $message
+} -match glob -result {{ndiffc active} {pdiff active} {metal1 metal1} 1 {areas: the Magic technology *nokit.tech has no type ndiffc}}
+
+test build-areas-22 {every built extracted netlist is read whole} -body {
     set failed {}
     foreach cell {acla_dyn_x1 acla_dir_x1 prop_or_kp_x1 prch_drv_x4} {
-        set setup [::tewa::char::setup $cell]
-        set nodes [expr {[dict exists $setup dynamic] ? [dict get $setup dynamic] : {}}]
-        if {[catch {::tewa::areas::measure [file join $buildRoot build extracted $cell.spice] $nodes} message]} {
+        if {[catch {::tewa::areas::circuit [file join $buildRoot build extracted $cell.spice]} message]} {
             lappend failed $message
         }
     }
     set failed
 } -result {}
 
-test build-areas-9 {the area table is in cell order whatever folder a report is in, in both orders} -body {
+test build-areas-23 {the area table is in cell order whatever folder a report is in, in both orders} -body {
     buildWrite [file join $buildScratch doc b run b_cell.areas] "b_cell x 0.2 0.3\n"
     buildWrite [file join $buildScratch doc z a_cell.areas] "a_cell x 0.1 0.4\n"
     set first [file join $buildScratch doc b run b_cell.areas]
@@ -233,10 +369,36 @@ test build-areas-9 {the area table is in cell order whatever folder a report is 
     set tables
 } -result {{{   * - Cell} {   * - a_cell} {   * - b_cell}} {{   * - Cell} {   * - a_cell} {   * - b_cell}}}
 
-test build-areas-10 {a garbled report line stops the table} -body {
+test build-areas-24 {a garbled report line stops the table} -body {
     buildWrite [file join $buildScratch doc bad.areas] "a_cell x 0.1\n"
-    ::tewa::areas::document [list [file join $buildScratch doc bad.areas]] [file join $buildScratch doc areas.rst]
-} -returnCodes error -match glob -result {areas: bad line 'a_cell x 0.1' in *bad.areas}
+    buildWrite [file join $buildScratch doc word.areas] "a_cell x 0.1 p\n"
+    list [catch {::tewa::areas::document [list [file join $buildScratch doc bad.areas]] [file join $buildScratch doc areas.rst]} one] $one \
+        [catch {::tewa::areas::document [list [file join $buildScratch doc word.areas]] [file join $buildScratch doc areas.rst]} two] $two
+} -match glob -result {1 {areas: bad line 'a_cell x 0.1' in *bad.areas} 1 {areas: bad line 'a_cell x 0.1 p' in *word.areas}}
+
+test build-areas-25 {a build measures the diffusion of acla_dyn_x1 from its layout} -setup {
+    set copy [buildProject areas]
+} -body {
+    # The rectangles of both nodes are listed with the areas-1 and areas-2 tests of retention.test
+    lassign [buildTewa $copy build acla_dyn_x1] status out err
+    list $status [split [string trim [buildRead [file join $copy build areas acla_dyn_x1.areas]]] \n] \
+        [lsearch -all -inline [split $out \n] {tewa: acla_dyn_x1 node*}] $err
+} -result {0 {{acla_dyn_x1 x 0.322500 0.402000} {acla_dyn_x1 Y 0.324600 0.312000}} {{tewa: acla_dyn_x1 node x: n diffusion 0.3225 um2, p diffusion 0.4020 um2} {tewa: acla_dyn_x1 node Y: n diffusion 0.3246 um2, p diffusion 0.3120 um2}} {}}
+
+test build-areas-26 {a dynamic node that the layout lacks stops the build and publishes nothing} -setup {
+    set copy [buildProject nonode]
+    set file [file join $copy cells acla_dyn_x1 char.tcl]
+    set text [buildRead $file]
+    if {[regsub {dynamic \{x Y\}} $text {dynamic {x Q}} text] != 1} {
+        error "cells/acla_dyn_x1/char.tcl has no 'dynamic {x Y}'"
+    }
+    buildWrite $file $text
+    set before [buildViews $copy]
+} -body {
+    lassign [buildTewa $copy build acla_dyn_x1] status out err
+    list $status [regexp {^tewa: areas: node Q is on no MOS device of build/run/build-acla_dyn_x1-\d+-\d+/extracted/acla_dyn_x1.spice} $err] \
+        [expr {$before eq [buildViews $copy]}]
+} -result {1 1 1}
 
 test build-pdk-1 {a missing PDK_ROOT names itself and what it must hold} -setup {
     set saved $::env(PDK_ROOT)
@@ -302,6 +464,33 @@ test build-shown-1 {paths inside the root are shown from it, others whole} -body
         [::tewa::shown $buildRoot-other/t.lib]
 } -result [list build/lib/ss/t.lib /elsewhere/ss/t.lib $buildRoot-other/t.lib]
 
+# Publishing keeps an equal file and its time, and replaces a different one
+test build-publish-1 {an equal result leaves the published file and its time alone} -setup {
+    set scratch [file join $buildScratch publish]
+    file delete -force $scratch
+    buildWrite [file join $scratch out.txt] "same\n"
+    file mtime [file join $scratch out.txt] 1000000000
+    buildWrite [file join $scratch new.txt] "same\n"
+} -body {
+    ::tewa::publish [file join $scratch new.txt] [file join $scratch out.txt]
+    list [file mtime [file join $scratch out.txt]] [file exists [file join $scratch new.txt]]
+} -output "tewa: kept [::tewa::shown [file join $buildScratch publish out.txt]] (unchanged)\n" -result {1000000000 0}
+
+test build-publish-2 {a result one byte longer replaces the published file} -setup {
+    set scratch [file join $buildScratch publish]
+    file delete -force $scratch
+    buildWrite [file join $scratch out.txt] "same\n"
+    file mtime [file join $scratch out.txt] 1000000000
+    buildWrite [file join $scratch new.txt] "same.\n"
+} -body {
+    ::tewa::publish [file join $scratch new.txt] [file join $scratch out.txt]
+    list [buildRead [file join $scratch out.txt]] [expr {[file mtime [file join $scratch out.txt]] > 1000000000}]
+} -output "tewa: wrote [::tewa::shown [file join $buildScratch publish out.txt]]\n" -result [list "same.\n" 1]
+
+test build-publish-3 {a missing result is an error} -body {
+    ::tewa::publish [file join $buildScratch publish none.txt] [file join $buildScratch publish out.txt]
+} -returnCodes error -match glob -result {expected result *none.txt was not written}
+
 test build-config-1 {a configuration without the xschem schematic line stops the extraction} -setup {
     set scratch [file join $buildScratch config]
     file delete -force $scratch
@@ -334,7 +523,7 @@ test build-bin-1 {bin/tewa prints only its own lines and keeps Magic's output in
     lassign [buildTewa $copy build prch_drv_x4] status out err
     set others [lsearch -all -inline -not -regexp [split $out \n] {^tewa: }]
     set log [buildRead [file join $copy build logs build-prch_drv_x4.log]]
-    list $status $others $err [regexp {Magic 8} $log] [regexp -line {^tewa: wrote build/lef/prch_drv_x4.lef$} $out] \
+    list $status $others $err [regexp {Magic 8} $log] [regexp -line {^tewa: (wrote|kept) build/lef/prch_drv_x4.lef( \(unchanged\))?$} $out] \
         [glob -nocomplain -directory [file join $copy build run] build-*]
 } -result {0 {} {} 1 1 {}}
 

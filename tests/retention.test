@@ -392,40 +392,39 @@ test retention-standin-2 {the stand-in cells have the ports of the schematic net
     }
 } -result {{acla_dyn_x1 ok} {acla_dir_x1 ok} {prop_or_kp_x1 ok}}
 
-# Hand calculation from the drawn rectangles of acla_dyn_x1: the Mdis drain
-# runs from its gate (x 4.80) to the end of the diffusion (5.25) over 0.72 um
-# of height, and the Mx drain from its gate (5.19) to 5.53 over 0.30 um.
-test areas-1 {the diffusion on Y of acla_dyn_x1 equals the drawn rectangles} -body {
-    retentionNeeds build/extracted/acla_dyn_x1.spice
-    set areas [::tewa::areas::measure [file join $::tewa::root build extracted acla_dyn_x1.spice] {Y}]
-    list [format %.4f [dict get $areas Y n]] [format %.4f [dict get $areas Y p]]
-} -result [list [format %.4f [expr {0.45 * 0.72}]] [format %.4f [expr {0.34 * 0.30}]]]
+# Read one node's n and p diffusion from a built area report, to 4 places
+proc retentionAreas {cell node} {
+    retentionNeeds build/areas/$cell.areas
+    foreach row [split [string trim [retentionRead [file join $::tewa::root build areas $cell.areas]]] \n] {
+        if {[lindex $row 1] eq $node} {
+            return [list [format %.4f [lindex $row 2]] [format %.4f [lindex $row 3]]]
+        }
+    }
+    error "build/areas/$cell.areas has no node $node"
+}
 
-test areas-2 {node names match whatever their case} -body {
-    set netlist [file join $retentionScratch case.spice]
-    set handle [open $netlist w]
-    puts $handle "X0 NOR A VSS VSS sg13_lv_nmos ad=0.1p pd=1u as=0.2p ps=1u w=0.15u l=0.13u"
-    puts $handle "X1 VDD P nor VDD sg13_lv_pmos ad=30f pd=1u as=40f ps=1u w=0.15u l=0.13u"
-    close $handle
-    set areas [::tewa::areas::measure $netlist {nor}]
-    list [format %.3f [dict get $areas nor n]] [format %.3f [dict get $areas nor p]]
-} -result {0.100 0.040}
+# Hand calculation from the drawn rectangles of acla_dyn_x1 (um). The n diffusion
+# of Y lies between the gates of Mdis and Mxn and holds the contact of the second
+# Mdis finger: x 5.42 to 5.65 over y 0.48 to 1.44, x 5.65 to 5.79 over 1.14 to 1.44,
+# x 5.79 to 6.09 over 1.29 to 1.44 and x 5.65 to 5.72 over 0.48 to 0.72. Its p
+# diffusion is three pieces of the strip at y 2.54 to 2.69, each with a finger at
+# 2.39 to 2.54: x 4.01 to 4.38 with 4.01 to 4.31, x 5.08 to 5.52 with 5.15 to 5.45,
+# and x 6.22 to 6.59 with 6.29 to 6.59.
+test areas-1 {the n and p diffusion on Y of acla_dyn_x1 equal the drawn rectangles} -body {
+    retentionAreas acla_dyn_x1 Y
+} -result [list [format %.4f [expr {0.23 * 0.96 + 0.14 * 0.30 + 0.30 * 0.15 + 0.07 * 0.24}]] \
+    [format %.4f [expr {(0.37 + 0.30) * 0.15 + (0.44 + 0.30) * 0.15 + (0.37 + 0.30) * 0.15}]]]
 
-test areas-3 {a node with no diffusion is refused} -body {
-    ::tewa::areas::measure [file join $retentionScratch case.spice] {Q}
-} -returnCodes error -match glob -result {*no device drain or source on node Q*}
-
-test areas-4 {a garbled area is refused} -body {
-    set netlist [file join $retentionScratch bad.spice]
-    set handle [open $netlist w]
-    puts $handle "X0 NOR A VSS VSS sg13_lv_nmos ad=0.1q pd=1u as=0.2p ps=1u w=0.15u l=0.13u"
-    close $handle
-    ::tewa::areas::measure $netlist {NOR}
-} -returnCodes error -match glob -result {*not a SPICE number*}
-
-test areas-5 {a missing netlist is refused} -body {
-    ::tewa::areas::measure [file join $retentionScratch none.spice] {x}
-} -returnCodes error -match glob -result {*cannot read*}
+# The n diffusion of x is three pieces of the strip at y 1.29 to 1.44, each with a
+# finger at 1.14 to 1.29: x 1.50 to 1.87 with 1.50 to 1.80, x 2.57 to 3.01 with
+# 2.64 to 2.94, and x 3.71 to 4.15 with 3.78 to 4.08. Its p diffusion is the block
+# at x 1.38 to 2.05 over y 2.39 to 2.69 with x 2.05 to 2.42 over 2.54 to 2.69 and
+# 2.05 to 2.35 over 2.39 to 2.54, and x 3.43 to 3.80 over 2.54 to 2.69 with 3.50
+# to 3.80 over 2.39 to 2.54.
+test areas-2 {the n and p diffusion on x of acla_dyn_x1 equal the drawn rectangles} -body {
+    retentionAreas acla_dyn_x1 x
+} -result [list [format %.4f [expr {(0.37 + 0.30) * 0.15 + (0.44 + 0.30) * 0.15 + (0.44 + 0.30) * 0.15}]] \
+    [format %.4f [expr {0.67 * 0.30 + (0.37 + 0.30) * 0.15 + (0.37 + 0.30) * 0.15}]]]
 
 # Ports of an instance line of the retention bench, by the cell's port order
 proc retentionPorts {cell} {
