@@ -37,12 +37,25 @@ build: $(BUILT)
 .SECONDEXPANSION:
 build/stamp/%.built: $$(wildcard cells/%/*) $(TOOL_SOURCES)
 	$(TEWA) build $*
-	@mkdir -p $(dir $@) && touch $@
+	@mkdir -p $(dir $@)
+	@cmp -s build/extracted/$*.spice build/stamp/$*.spice || cp build/extracted/$*.spice build/stamp/$*.spice
+	@touch $@
 
-# Characterise one cell at one corner once its build is newer than the Liberty
+# A copy of the extracted netlist that changes only with its content, because
+# signoff writes build/extracted again on every run
+build/stamp/%.spice: build/stamp/%.built
+	@test -f $@ || { echo "make: tewa build $* left no extracted netlist"; exit 1; }
+
+# Keep the copies, which make would otherwise delete as intermediate files
+.SECONDARY: $(CELLS:%=build/stamp/%.spice)
+
+# Characterise one cell at one corner once its extracted netlist or the
+# characteriser is newer than the Liberty
+CHAR_SOURCES := tcl/char.tcl tcl/liberty.tcl tcl/wave.tcl signoff/tewa.limits.toml
 define char_rule
-build/lib/$(1)/%.lib: build/stamp/%.built
+build/lib/$(1)/%.lib: build/stamp/%.spice cells/%/char.tcl $(CHAR_SOURCES)
 	$$(TEWA) char $$* -corner $(1) -temp $$(TEMP_$(1))
+	@touch $$@
 endef
 $(foreach corner,$(CORNERS),$(eval $(call char_rule,$(corner))))
 

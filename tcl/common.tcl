@@ -165,8 +165,23 @@ proc ::tewa::publish {source destination} {
         return -code error "expected result $source was not written"
     }
     file mkdir [file dirname $destination]
+
+    # Keep an equal file as it is, so that make sees no change
+    if {[file isfile $destination] && [file size $source] == [file size $destination]
+            && [Content $source] eq [Content $destination]} {
+        file delete $source
+        say "kept [shown $destination] (unchanged)"
+        return
+    }
     file rename -force $source $destination
     say "wrote [shown $destination]"
+}
+
+proc ::tewa::Content {file} {
+    set handle [open $file rb]
+    set data [read $handle]
+    close $handle
+    return $data
 }
 
 # Run a program and fail with its output on a non-zero exit
