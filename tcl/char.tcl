@@ -4,11 +4,38 @@ namespace eval ::tewa::char {
     variable slews {0.0186 0.0966 0.174 0.3294 0.6408 1.263 2.5074}
     variable loads {0.001 0.0234 0.039 0.0648 0.108 0.18 0.3}
 
-    # Phase times (ns) ahead of the measured edge
+    # Phase times (ns) ahead of the measured edge, and the ramp of the phase
+    # changes; a cell may set its own
+    variable phase_defaults {precharge_end 0.5 side_time 1.0 edge_time 2.0 step 0.02}
     variable precharge_end 0.5
     variable side_time 1.0
     variable edge_time 2.0
     variable step 0.02
+}
+
+# Set the phase times of a cell from its set-up over the defaults
+proc ::tewa::char::phases {setup} {
+    variable phase_defaults
+    set phases $phase_defaults
+    if {[dict exists $setup phases]} {
+        dict for {name value} [dict get $setup phases] {
+            if {![dict exists $phase_defaults $name]} {
+                return -code error "unknown phase '$name' in the set-up (phases: [join [dict keys $phase_defaults] {, }])"
+            }
+            if {![string is double -strict $value] || $value <= 0} {
+                return -code error "phase $name must be a positive number of ns, not '$value'"
+            }
+            dict set phases $name $value
+        }
+    }
+    lassign [lmap name {precharge_end side_time edge_time step} {dict get $phases $name}] end side edge ramp
+    if {!($end + $ramp < $side && $side + $ramp < $edge)} {
+        return -code error "phases must run precharge_end < side_time < edge_time, each a step apart, not $end, $side, $edge with a step of $ramp"
+    }
+    dict for {name value} $phases {
+        variable $name $value
+    }
+    return $phases
 }
 
 proc ::tewa::char::run {args} {
@@ -37,6 +64,7 @@ proc ::tewa::char::run {args} {
         return -code error "no extracted netlist build/extracted/$cell.spice; run tewa build $cell first"
     }
     set setup [setup $cell]
+    phases $setup
     set started [::tewa::now_ms]
 
     # A temperature other than the corner's gets its own folder
@@ -177,7 +205,7 @@ proc ::tewa::char::deck {cell setup corner temp netlist folder} {
     set kit [file join [::tewa::pdk_root] ihp-sg13g2 libs.tech ngspice]
     set models [file join $kit models]
 
-    # Load the models as signoff does
+    # Load the models and set the options as signoff's arcs decks do
     set handle [open [file join $folder .spiceinit] w]
     foreach model {psp103 psp103_nqs r3_cmc mosvar} {
         puts $handle "osdi '[file join $kit osdi $model.osdi]'"
@@ -188,7 +216,7 @@ proc ::tewa::char::deck {cell setup corner temp netlist folder} {
     set lines [list "* $cell characterisation, [dict get $corner name] corner, $temp C" \
         ".lib \"[file join $models cornerMOSlv.lib]\" mos_[dict get $corner process]" \
         ".include \"$netlist\"" \
-        ".option klu method=gear reltol=1e-3 trtol=0.05" \
+        ".option noinit klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15 abstol=[expr {1e-9 * $vdd}]" \
         ".temp $temp" \
         "VVDD VDD 0 $vdd" \
         "VVSS VSS 0 0"]
@@ -198,7 +226,19 @@ proc ::tewa::char::deck {cell setup corner temp netlist folder} {
     foreach name $outputs {
         lappend lines "CL$name $name 0 1f"
     }
-    lappend lines "X1 [join $inputs] [join $outputs] VDD VSS $cell" ".control" "set numdgt=12"
+    lappend lines "X1 [join $inputs] [join $outputs] VDD VSS $cell"
+
+    # Start every operating point with the cell's held nodes at their waiting level,
+    # so that a state that holds either way settles where a precharge leaves it
+    if {[dict exists $setup nodeset]} {
+        dict for {node level} [dict get $setup nodeset] {
+            if {![regexp {^[A-Za-z_][A-Za-z0-9_]*$} $node] || $level ni {0 1}} {
+                return -code error "nodeset of $cell must pair inner nodes with 0 or 1, not '$node $level'"
+            }
+            lappend lines ".nodeset v(X1.$node)=[expr {$level * $vdd}]"
+        }
+    }
+    lappend lines ".control" "set numdgt=12"
 
     # Timing runs
     variable side_time
@@ -260,7 +300,7 @@ proc ::tewa::char::deck {cell setup corner temp netlist folder} {
         foreach name $inputs {
             lappend lines "alter @V$name\[pwl\] = \[ [pwl [levels $setup $name {} $pin] $vdd [expr {0.1 / 0.6}]] \]"
         }
-        lappend lines "tran 0.5p 3n 0 5p" "wrdata c_$pin v($pin) i(V$pin)"
+        lappend lines "tran 0.5p [expr {$edge_time + 1.0}]n 0 5p" "wrdata c_$pin v($pin) i(V$pin)"
         dict set plan capacitance $pin c_$pin
     }
     lappend lines "echo @tewa input capacitance done"
@@ -446,7 +486,7 @@ proc ::tewa::char::measure {cell setup corner temp plan folder} {
     foreach pin $inputs {
         set data [::tewa::wave::read [file join $folder [dict get $plan capacitance $pin]] [list v i]]
         set times [dict get $data time]
-        set charge [integral $times [dict get $data i] [expr {($edge_time - 0.05) * 1e-9}] 3e-9]
+        set charge [integral $times [dict get $data i] [expr {($edge_time - 0.05) * 1e-9}] [expr {($edge_time + 1.0) * 1e-9}]]
         set capacitance [expr {abs($charge) / $vdd * 1e12}]
         lappend pins [dict create name $pin direction input capacitance $capacitance]
     }

@@ -444,6 +444,55 @@ test char-deck-1 {the deck reports each arc done, and the input capacitance runs
     lsearch -inline -all -glob $lines {echo @tewa*}
 } -result {{echo @tewa arc 1 of 8 done} {echo @tewa arc 2 of 8 done} {echo @tewa arc 3 of 8 done} {echo @tewa arc 4 of 8 done} {echo @tewa arc 5 of 8 done} {echo @tewa arc 6 of 8 done} {echo @tewa arc 7 of 8 done} {echo @tewa arc 8 of 8 done} {echo @tewa input capacitance done}}
 
+# Phase times of a cell over the defaults
+test char-phases-1 {a cell without phases takes the defaults} -body {
+    ::tewa::char::phases {}
+} -result {precharge_end 0.5 side_time 1.0 edge_time 2.0 step 0.02}
+
+test char-phases-2 {a cell's phases reach the deck's ramps and the capacitance runs} -body {
+    set folder [file join $::charScratch phases]
+    file delete -force $folder
+    file mkdir $folder
+    set setup [dict replace $charSetup phases {precharge_end 2.0 side_time 3.7 edge_time 4.7}]
+    ::tewa::char::phases $setup
+    ::tewa::char::deck acla_dyn_x1 $setup [::tewa::corner tt] 27 x.spice $folder
+    set lines [split [charText [file join $folder deck.sp]] \n]
+    list [regexp {^VDIS DIS 0 PWL\(0 1\.2 2\.0n 1\.2 2\.02n 0\.0 3\.7n } [lsearch -inline -glob $lines {VDIS *}]] \
+        [llength [lsearch -all -exact $lines {tran 0.5p 5.7n 0 5p}]]
+} -cleanup {
+    ::tewa::char::phases {}
+} -result {1 8}
+
+test char-phases-3 {an unknown phase is refused} -body {
+    ::tewa::char::phases {phases {precharge 2.0}}
+} -returnCodes error -result {unknown phase 'precharge' in the set-up (phases: precharge_end, side_time, edge_time, step)}
+
+test char-phases-4 {a phase that is not a positive number is refused} -body {
+    ::tewa::char::phases {phases {side_time 0}}
+} -returnCodes error -result {phase side_time must be a positive number of ns, not '0'}
+
+test char-phases-5 {a side time one step after the end of precharge is refused, 0.01 ns later is taken} -body {
+    list [catch {::tewa::char::phases {phases {side_time 0.52}}} message] $message \
+        [::tewa::char::phases {phases {side_time 0.53}}]
+} -cleanup {
+    ::tewa::char::phases {}
+} -result {1 {phases must run precharge_end < side_time < edge_time, each a step apart, not 0.5, 0.52, 2.0 with a step of 0.02} {precharge_end 0.5 side_time 0.53 edge_time 2.0 step 0.02}}
+
+# Starting levels of the held nodes
+test char-nodeset-1 {the deck starts x at VDD and Y at 0 V} -body {
+    set folder [file join $::charScratch nodeset]
+    file delete -force $folder
+    file mkdir $folder
+    ::tewa::char::deck acla_dyn_x1 $charSetup [::tewa::corner tt] 27 x.spice $folder
+    lsearch -inline -all -glob [split [charText [file join $folder deck.sp]] \n] {.nodeset *}
+} -result {{.nodeset v(X1.x)=1.2} {.nodeset v(X1.Y)=0.0}}
+
+test char-nodeset-2 {a nodeset level other than 0 or 1 is refused} -body {
+    set folder [file join $::charScratch nodeset]
+    file mkdir $folder
+    ::tewa::char::deck acla_dyn_x1 [dict replace $charSetup nodeset {x 0.5}] [::tewa::corner tt] 27 x.spice $folder
+} -returnCodes error -result {nodeset of acla_dyn_x1 must pair inner nodes with 0 or 1, not 'x 0.5'}
+
 # A stand-in ngspice that prints two progress lines and exits with FAKE_STATUS
 proc charFakeSpice {} {
     set bin [file join $::charScratch fakebin]
