@@ -156,15 +156,23 @@ Array cells
 -----------
 
 Every array cell (acla_dyn_x1, acla_dyn_x2, acla_dir_x1, acla_ncb_x1,
-acla_pcb_x1 and acla_sync_x1) has the width W_A = 12 sites = 5.76 µm, so that
+acla_pcb_x1 and acla_sync_x1) has the width W_A = 14 sites = 6.72 µm, so that
 the neighbour links of a compact array fall on the same columns in every row.
-W_A is set by the floorplan of acla_dir_x1, the largest array cell, given
-below.
+W_A is set by the floorplan of acla_dir_x1, the widest array cell, given
+below with that of acla_sync_x1. It was 12 sites until the cells gained the
+foot Mu, the keeper and Mxn, which lengthen the nmos strip of acla_dir_x1 to
+6.10 µm. Thirteen sites (6.24 µm) would leave 0.14 µm for both ends, less
+than the 0.21 µm that Activ needs to the next cell's diffusion, so W_A is 14
+sites.
 
 Pins are on Metal1, and no metal of any layer reaches the left or right side
 of a cell. Every pin has a via-sized landing (at least 0.21 µm by 0.29 µm of
-Metal1). The array pins of acla_dyn_x1 sit at these x positions (centre of
-the pin shape, from the left edge):
+Metal1). The link columns are the same in every array cell: YN at 2.64 µm,
+YS at 4.08 µm and Y at 6.24 µm from the left edge, so that one array
+generator serves every cell and the cells can be mixed in an array. The
+other pins lie at least 0.50 µm from the four link columns (YN, YS, Y and the
+mirror image of Y). The tables give the centre of each pin shape, from the
+left edge.
 
 .. list-table:: Array pin positions of acla_dyn_x1
    :header-rows: 1
@@ -173,28 +181,32 @@ the pin shape, from the left edge):
      - x (µm)
      - Mirror image, W_A − x (µm)
    * - YN
-     - 2.47
-     - 3.29
+     - 2.64
+     - 4.08
    * - YS
-     - 3.29
-     - 2.47
+     - 4.08
+     - 2.64
    * - Y
-     - 5.38
-     - 0.38
+     - 6.24
+     - 0.48
    * - YW
-     - 1.73
-     - 4.03
+     - 1.94
+     - 4.78
    * - YE
-     - 3.95
-     - 1.81
-
-YN and YS mirror each other about the cell centre (2.88 µm), and Y and its
-mirror image are two further, distinct columns.
-
-acla_dir_x1 has its own positions, because its series enables leave no room
-for the pins of acla_dyn_x1. Its YN and YS also mirror each other about the
-centre, and its four link columns are distinct as well. A compact array holds
-one cell type.
+     - 3.44
+     - 3.28
+   * - M
+     - 3.14
+     - 3.58
+   * - U
+     - 4.75
+     - 1.97
+   * - DIS
+     - 5.23
+     - 1.49
+   * - PRE_N
+     - 1.36
+     - 5.36
 
 .. list-table:: Array pin positions of acla_dir_x1
    :header-rows: 1
@@ -203,29 +215,58 @@ one cell type.
      - x (µm)
      - Mirror image, W_A − x (µm)
    * - YN
-     - 2.24
-     - 3.52
+     - 2.64
+     - 4.08
    * - YS
-     - 3.52
-     - 2.24
+     - 4.08
+     - 2.64
    * - Y
-     - 0.56
-     - 5.20
+     - 6.24
+     - 0.48
    * - YW
-     - 1.75
-     - 4.01
+     - 1.01
+     - 5.71
    * - YE
-     - 4.00
-     - 1.76
+     - 2.14
+     - 4.58
+   * - CN
+     - 3.15
+     - 3.57
+   * - CE
+     - 1.67
+     - 5.05
+   * - CW
+     - 1.27
+     - 5.45
+   * - CS
+     - 4.59
+     - 2.13
+   * - M
+     - 3.45
+     - 3.27
+   * - U
+     - 4.75
+     - 1.97
+   * - DIS
+     - 5.57
+     - 1.15
+   * - PRE_N
+     - 1.99
+     - 4.73
+
+YN and YS mirror each other about the cell centre (3.36 µm), and Y and its
+mirror image are two further columns, at least 0.50 µm from each other and
+from YN and YS. ``tests/pins.test`` compares these tables with the built LEF
+of each cell, because signoff's lef check does not judge pin positions.
 
 A compact array turns every second row by 180 degrees. A pin at x in a turned
 row appears at W_A − x, and that cell's north and south inputs face the other
-way, which the OR treats alike. The link from a cell's Y to the facing input
-of the cell above therefore runs on Metal2 in the Y column up to the row
+way, which the OR treats alike. In a turned row of acla_dir_x1, CN and CS,
+and CE and CW, swap roles. The link from a cell's Y to the facing input of
+the cell above therefore runs on Metal2 in the Y column up to the row
 boundary, on Metal3 across to the column of that input, and on Metal2 up to
-the pin. Because the four columns of the table (YN, YS, Y and the mirror of
-Y) are distinct, the Metal2 segments of one row boundary never share a column
-over the same height.
+the pin. Because the four link columns are distinct, the Metal2 segments of
+one row boundary never share a column over the same height.
 
 .. list-table:: Track plan of a compact array
    :header-rows: 1
@@ -235,41 +276,100 @@ over the same height.
    * - Metal1
      - cell wiring, pins and rails
    * - Metal2
-     - vertical links between rows, in the pin columns
+     - vertical links between rows, in the link columns
    * - Metal3
      - horizontal links between neighbours in a row, the jogs of the
        vertical links, and the U, M, DIS and PRE_N lines along a row
    * - Metal4, Metal5
      - free for the block above
 
+Until the compact arrays are extracted, the benches load each Y with 2.5 fF
+of wiring. That is four links of about 6.5 µm of 0.20 µm Metal2 or Metal3,
+at about 0.093 fF/µm from the kit's technology LEF (area and edge
+capacitance), plus their vias.
+
 Floorplan of acla_dir_x1
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
-acla_dir_x1 adds an enable transistor in series with each neighbour
-pull-down. Its nmos devices share one diffusion strip, in this order from the
-left (a bar marks a contacted strip, a dot an uncontacted node between two
-series gates):
+acla_dir_x1 has sixteen devices. Its twelve nmos share one diffusion strip,
+in this order from the left (a bar marks a contact, a dot an uncontacted
+node between two series gates):
 
-    \|Y\| DIS \|VSS\| CW · YW \|x\| YN · CN \|VSS\| CS · YS \|x\| YE · CE \|VSS\| M \|x\|
+    \|x\| MW · MCW \|foot\| MCE · ME \|x\| MN · MCN \|foot\| Mm \|x\| MS · MCS \|foot\| Mu \|VSS\| Mdis \|Y\| Mxn \|VSS\|
 
-All nmos devices are 0.15 µm wide except Mdis (0.70 µm), and all gates are
-0.13 µm long. With a gate 0.14 µm from each contact and 0.18 µm between the
-gates of a series pair, the strip is 4.96 µm long, which leaves 0.44 µm and
-0.36 µm at the sides of W_A. The ten gate pins do not fit in one row at the
-pitch of a series pair, so they alternate between two rows, 0.18 µm apart.
-The pmos band holds Mx (0.30 µm) above the Y strip at the left, and Mpre
-(3.84 µm in six fingers) to its right, which leaves room for the Metal1
-strap that joins x to the gate of Mx.
+With a gate 0.14 µm from each contact and 0.18 µm between the gates of a
+series pair, the strip runs from 0.44 µm to 6.54 µm. Mu is 0.60 µm wide,
+Mdis 0.90 µm and every other nmos 0.15 µm. Mx has three fingers here and
+four in acla_dyn_x1, and Mdis wins against it in both, because signoff
+drives DIS high while U and the pull-downs are still on. The thirteen input
+pins lie in two rows, and the pins of one row are at least 0.30 µm apart, so
+that the router's via landings cannot break Metal1 spacing between them. The
+pmos band holds Mx as three 0.15 µm fingers (\|U\| x \|Y\| x \|U\| x \|Y\|)
+from 4.53 µm to 6.54 µm, above Mu, Mdis and Mxn, and \|VDD\| Mpre \|x\|
+Mk2 · Mk1 \|VDD\| from 1.70 µm to 3.45 µm. The gate of Mxn continues into the
+third finger of Mx.
+
+acla_dyn_x1 has twelve devices on the same frame. Its nmos strip runs from
+1.50 µm to 6.59 µm:
+
+    \|x\| MW \|foot\| MN \|x\| Mm \|foot\| ME \|x\| MS \|foot\| Mu \|VSS\| Mdis \|Y\| Mxn \|VSS\|
+
+Mdis is 1.20 µm, drawn as a 0.96 µm finger in the strip and a 0.24 µm finger
+below Mxn between the same Y and VSS columns, because the nmos band is only
+about 1.08 µm tall. The neighbour input pins lie below the strip and a foot
+bar, and x runs on one Metal1 bar just above the strip. Pins that share a
+row are at least 0.30 µm apart, and U sits above the row of DIS. The pmos
+band holds \|x\| Mpre \|VDD\| Mk1 · Mk2 \|x\| from 2.05 µm to 3.80 µm and Mx as four
+0.15 µm fingers (\|Y\| x \|U\| x \|Y\| x \|U\| x \|Y\|) from 4.01 µm to
+6.59 µm, with the gate of Mxn continued into the fourth finger.
+
+Floorplan of acla_sync_x1
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+acla_sync_x1 is not drawn yet. It has the twelve devices of acla_dyn_x1 and
+the two clocked switches of the first paper's synchronous cell (Fig. 6a),
+Mc1 and Mc2 (gates CLK1 and CLK2), which make dynamic latches. Taken as two
+0.15 µm nmos with their own contacts, they add two gates and two contacts
+(about 1.14 µm) to the strip of acla_dyn_x1, which then runs to about
+6.0 µm with a diffusion break. That is less than the 6.10 µm of acla_dir_x1,
+so acla_dir_x1 sets W_A. If the switches are drawn as pmos, they go into the
+pmos band, which has more than 2 µm free between the keeper and Mx.
+
+Driving U
+---------
+
+U is the supply of Y: when a cell fires, Mx charges Y and every input that Y
+drives from U, and U takes that charge back when it falls. The Liberty
+capacitance of U is only the gate of the foot Mu (about 1.9 fF at tt), and
+the Y arcs assume an ideal U. An extracted acla_dyn_x1 that drives the four
+inputs of an idle neighbour and 2.5 fF of wiring draws 8.9 fC from U in one
+firing at tt 27 C, against 1.6 fC from VDD, with ideal sources
+(``signoff sim signoff/tewa.toml u_charge --corner tt``). That is the charge
+of about 7.4 fF at 1.2 V.
+
+Size a U driver as if it drove the pin capacitance of U plus 7.4 fF for each
+cell that can fire at once, and add its delay into that load to the Y rise
+delay of the Liberty arcs. A driver shared by a row of cells must be sized
+for the whole row, because a wave front can fire many of them within one
+step. The die gives each pixel's U its own kit and2 gate, enabled by EVAL, so
+that every driver serves one cell.
 
 Diffusion areas
 ---------------
 
 The table gives the n and p diffusion on each dynamic node, measured from the
-layout: `tewa build` sums the drain and source areas that Magic's extraction
-gives the devices on the node. On x the p diffusion of Mpre outweighs the n
-diffusion of the pull-downs, and on Y the n diffusion of Mdis outweighs the p
-diffusion of Mx, so the junction leakage pulls x up and Y down, as the first
-paper argues for its photocurrents (Section III). On NOR the n diffusion is
-larger, which the keeper M8 overrides.
+layout: ``tewa build`` extracts the cell in Magic, selects each node's net and
+sums the area of its n and p diffusion tiles, each region counted once. The
+first paper argues (Section III) that the p diffusion on x and the n
+diffusion on Y should outweigh the other kind, so that junction leakage and
+photocurrent pull x up and Y down. Both array cells keep that sense. On x the
+p diffusion exceeds the n diffusion of the pull-downs by 25 % in acla_dyn_x1
+and 21 % in acla_dir_x1, because the contacted diffusion on x of the keeper
+or of Mpre is drawn larger than the device needs. On Y the n diffusion of
+Mdis exceeds the p diffusion of Mx by 62 % in acla_dir_x1 but only by 4 % in
+acla_dyn_x1, whose Mx has four fingers. The keeper and Mxn hold both nodes in
+any case, so this balance is a second defence, not the one that the
+retention limit rests on. On NOR of prop_or_kp_x1 the n diffusion is larger,
+which the keeper M8 overrides.
 
 .. include:: areas.rst

@@ -97,8 +97,10 @@ test verilog-specify-6 {U, M and YN to YS of acla_dyn_x1 get a marked zero fall,
     foreach related {U M YN YE YW YS DIS} {
         lappend result [regsub {^\([A-Z]+ [-+]=> Y\) = \([0-9.]+, } [pathLine $text $related] {}]
     }
-    set result
-} -result [concat [lrepeat 6 {0);  // no fall arc in Liberty, so zero delay}] [list {0.1030);}]]
+    set arc [::tewa::liberty::arc [::tewa::liberty::read $verilogLib acla_dyn_x1] acla_dyn_x1 Y DIS]
+    set fall [format %.4f [::tewa::liberty::specify_delay $arc cell_fall 0.0966 0.0234]]
+    list [lrange $result 0 5] [expr {[lindex $result 6] eq "$fall);"}]
+} -result [list [lrepeat 6 {0);  // no fall arc in Liberty, so zero delay}] 1]
 
 test verilog-edges-1 {a rise-only arc takes its rise from cell_rise and gives fall a marked zero} -body {
     pathLine [::tewa::verilog::write demo_edges $edgesModel $edgesLib] A

@@ -4,11 +4,11 @@ K {}
 V {}
 S {}
 E {}
-T {Dynamic cell with direction enables: x pull-downs in series with CN, CE, CW and CS} -40 -320 0 0 0.3 0.3 {}
+T {Direction enables CN CE CW CS in series with the pull-downs, all on foot (Mu); keeper Mk1 Mk2, output stage Mx Mxn Mdis} -40 -320 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 -200 0 0 {name=Mpre
 l=0.13u
-w=3.84u
-ng=6
+w=0.15u
+ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -19,8 +19,8 @@ C {lab_pin.sym} 220 -230 0 0 {name=l3 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 220 -200 0 1 {name=l4 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1400 -200 0 0 {name=Mx
 l=0.13u
-w=0.30u
-ng=1
+w=0.45u
+ng=3
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -39,7 +39,7 @@ spiceprefix=X
 }
 C {lab_pin.sym} 20 70 0 0 {name=l9 sig_type=std_logic lab=x}
 C {lab_pin.sym} -20 100 0 0 {name=l10 sig_type=std_logic lab=M}
-C {lab_pin.sym} 20 130 0 0 {name=l11 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 20 130 0 0 {name=l11 sig_type=std_logic lab=foot}
 C {lab_pin.sym} 20 100 0 1 {name=l12 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 100 0 0 {name=MN
 l=0.13u
@@ -63,7 +63,7 @@ spiceprefix=X
 }
 C {lab_pin.sym} 220 220 0 0 {name=l17 sig_type=std_logic lab=nN}
 C {lab_pin.sym} 180 250 0 0 {name=l18 sig_type=std_logic lab=CN}
-C {lab_pin.sym} 220 280 0 0 {name=l19 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 220 280 0 0 {name=l19 sig_type=std_logic lab=foot}
 C {lab_pin.sym} 220 250 0 1 {name=l20 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 100 0 0 {name=ME
 l=0.13u
@@ -87,7 +87,7 @@ spiceprefix=X
 }
 C {lab_pin.sym} 420 220 0 0 {name=l25 sig_type=std_logic lab=nE}
 C {lab_pin.sym} 380 250 0 0 {name=l26 sig_type=std_logic lab=CE}
-C {lab_pin.sym} 420 280 0 0 {name=l27 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 420 280 0 0 {name=l27 sig_type=std_logic lab=foot}
 C {lab_pin.sym} 420 250 0 1 {name=l28 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 100 0 0 {name=MW
 l=0.13u
@@ -111,7 +111,7 @@ spiceprefix=X
 }
 C {lab_pin.sym} 620 220 0 0 {name=l33 sig_type=std_logic lab=nW}
 C {lab_pin.sym} 580 250 0 0 {name=l34 sig_type=std_logic lab=CW}
-C {lab_pin.sym} 620 280 0 0 {name=l35 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 620 280 0 0 {name=l35 sig_type=std_logic lab=foot}
 C {lab_pin.sym} 620 250 0 1 {name=l36 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 100 0 0 {name=MS
 l=0.13u
@@ -135,11 +135,11 @@ spiceprefix=X
 }
 C {lab_pin.sym} 820 220 0 0 {name=l41 sig_type=std_logic lab=nS}
 C {lab_pin.sym} 780 250 0 0 {name=l42 sig_type=std_logic lab=CS}
-C {lab_pin.sym} 820 280 0 0 {name=l43 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 820 280 0 0 {name=l43 sig_type=std_logic lab=foot}
 C {lab_pin.sym} 820 250 0 1 {name=l44 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1400 100 0 0 {name=Mdis
 l=0.13u
-w=0.70u
+w=0.9u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -149,6 +149,54 @@ C {lab_pin.sym} 1420 70 0 0 {name=l45 sig_type=std_logic lab=Y}
 C {lab_pin.sym} 1380 100 0 0 {name=l46 sig_type=std_logic lab=DIS}
 C {lab_pin.sym} 1420 130 0 0 {name=l47 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1420 100 0 1 {name=l48 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 250 0 0 {name=Mu
+l=0.13u
+w=0.60u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1020 220 0 0 {name=l49 sig_type=std_logic lab=foot}
+C {lab_pin.sym} 980 250 0 0 {name=l50 sig_type=std_logic lab=U}
+C {lab_pin.sym} 1020 280 0 0 {name=l51 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1020 250 0 1 {name=l52 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 100 0 0 {name=Mxn
+l=0.13u
+w=0.15u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1220 70 0 0 {name=l53 sig_type=std_logic lab=Y}
+C {lab_pin.sym} 1180 100 0 0 {name=l54 sig_type=std_logic lab=x}
+C {lab_pin.sym} 1220 130 0 0 {name=l55 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1220 100 0 1 {name=l56 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 -300 0 0 {name=Mk1
+l=0.13u
+w=0.15u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 420 -270 0 0 {name=l57 sig_type=std_logic lab=k}
+C {lab_pin.sym} 380 -300 0 0 {name=l58 sig_type=std_logic lab=Y}
+C {lab_pin.sym} 420 -330 0 0 {name=l59 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 420 -300 0 1 {name=l60 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 -200 0 0 {name=Mk2
+l=0.13u
+w=0.15u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 420 -170 0 0 {name=l61 sig_type=std_logic lab=x}
+C {lab_pin.sym} 380 -200 0 0 {name=l62 sig_type=std_logic lab=Y}
+C {lab_pin.sym} 420 -230 0 0 {name=l63 sig_type=std_logic lab=k}
+C {lab_pin.sym} 420 -200 0 1 {name=l64 sig_type=std_logic lab=VDD}
 C {ipin.sym} -300 -300 0 0 {name=p1 lab=U}
 C {ipin.sym} -300 -270 0 0 {name=p2 lab=M}
 C {ipin.sym} -300 -240 0 0 {name=p3 lab=YN}

@@ -1,13 +1,11 @@
 # acla_dyn_x1 characterisation set-up
 
-# Leakage is taken only in driven states, because a waiting cell's
-# floating x and Y drift for microseconds after the last edge.
-
 dict create \
     inputs {U M YN YE YW YS DIS PRE_N} \
     output Y \
     load_supply {Y U} \
     dynamic {x Y} \
+    nodeset {x 1 Y 0} \
     function {!DIS & U & (M | YN | YE | YW | YS)} \
     precharge {DIS 1 PRE_N 0} \
     evaluate {DIS 0 PRE_N 1} \
@@ -24,5 +22,6 @@ dict create \
     leakage {
         {when {DIS & !PRE_N & !U & !M & !YN & !YE & !YW & !YS} phase precharge set {}}
         {when {DIS & !PRE_N & U & !M & !YN & !YE & !YW & !YS} phase precharge set {U 1}}
+        {when {!DIS & PRE_N & U & !M & !YN & !YE & !YW & !YS} phase evaluate set {U 1}}
         {when {!DIS & PRE_N & U & M & !YN & !YE & !YW & !YS} phase evaluate set {U 1 M 1}}
     }

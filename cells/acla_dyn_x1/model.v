@@ -6,12 +6,12 @@ module acla_dyn_x1 (U, M, YN, YE, YW, YS, DIS, PRE_N, Y);
   input U, M, YN, YE, YW, YS, DIS, PRE_N;
   output Y;
 
-  // x holds its precharged level until a pull-down fires
+  // x holds its precharged level until a pull-down fires through the foot
   reg x;
   always @(*)
     if (!PRE_N)
       x = 1'b1;
-    else if (M | YN | YE | YW | YS)
+    else if (U & (M | YN | YE | YW | YS))
       x = 1'b0;
 
   assign Y = !DIS & U & !x;
