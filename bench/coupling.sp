@@ -13,6 +13,7 @@ CG YA 0 6f
 
 .control
 tran 5p 20n
+meas tran ya_peak_v max v(ya) from=1.9n to=5n
 meas tran ya_step_v find v(ya) at=3n
 meas tran yb_end_v find v(yb) at=20n
 .endc

@@ -1,0 +1,82 @@
+# Step delay of a fired line
+
+namespace eval ::tewa::step {
+    # The markers rise from 2 ns
+    variable marker 2e-9
+
+    # Outputs of the bench, in the column order of its wrdata line: line, cell index, signal
+    variable nodes {
+        {cell 2 y2} {cell 6 y6} {cell 7 y7}
+        {dir 2 r2} {dir 6 r6} {dir 7 r7}
+        {kit 2 k2} {kit 6 k6} {kit 7 k7}
+    }
+
+    # Lines and the names of their step figures
+    variable lines {cell cardinal_ps dir dir_ps kit kit_ps}
+}
+
+# Arrival of each output at VDD/2 after the marker, or {} where it never rises
+proc ::tewa::step::arrivals {file vdd} {
+    variable marker
+    variable nodes
+    if {![string is double -strict $vdd] || !($vdd > 0) || $vdd == Inf} {
+        return -code error "step: supply '$vdd' is not a positive number of volts"
+    }
+    set signals [lmap node $nodes {lindex $node 2}]
+    set data [::tewa::wave::read $file $signals]
+    set times [dict get $data time]
+    set half [expr {$vdd / 2.0}]
+    set result [dict create]
+    foreach node $nodes {
+        lassign $node line index signal
+        set values [dict get $data $signal]
+
+        # Refuse an output that is already high when the marker rises
+        if {[catch {::tewa::wave::settle $times $values $marker} level]} {
+            return -code error "step: $signal: $level"
+        }
+        if {!($level < $half)} {
+            return -code error [format "step: %s is at %.4g V when the marker rises, so the line fired early" $signal $level]
+        }
+        if {[catch {::tewa::wave::cross $times $values $half rise $marker} when]} {
+            if {![string match {no * crossing of *} $when]} {
+                return -code error "step: $signal: $when"
+            }
+            set when {}
+        }
+        dict set result $line $index $when
+    }
+    return $result
+}
+
+# Figures of the bench: each line's step in ps from cell 2 to cell 6, each
+# cell's ratio to the kit line, and whether every wave reached its last cell
+proc ::tewa::step::figures {file vdd} {
+    variable lines
+    set arrivals [arrivals $file $vdd]
+    set reached 1
+    set figures [dict create]
+    foreach {line name} $lines {
+        lassign [lmap index {2 6 7} {dict get $arrivals $line $index}] second sixth last
+        if {$last eq {}} {
+            set reached 0
+        }
+        if {$second eq {} || $sixth eq {}} {
+            continue
+        }
+        if {!($sixth > $second)} {
+            return -code error [format "step: the %s line reached cell 6 at %.4g s, not after cell 2 at %.4g s" \
+                $line $sixth $second]
+        }
+        dict set figures $name [expr {($sixth - $second) / 4.0 * 1e12}]
+    }
+    if {[dict exists $figures kit_ps]} {
+        foreach {name ratio} {cardinal_ps ratio dir_ps dir_ratio} {
+            if {[dict exists $figures $name]} {
+                dict set figures $ratio [expr {[dict get $figures $name] / [dict get $figures kit_ps]}]
+            }
+        }
+    }
+    dict set figures reached $reached
+    return $figures
+}

@@ -1,0 +1,168 @@
+# Step delay tests
+
+package require tcltest 2
+namespace import ::tcltest::*
+
+namespace eval ::tewa {}
+set ::tewa::root [file dirname [file dirname [file normalize [info script]]]]
+foreach part {common wave step liberty} {
+    source [file join $::tewa::root tcl $part.tcl]
+}
+set stepScratch [file join $::tewa::root build tests step]
+file delete -force $stepScratch
+file mkdir $stepScratch
+
+# Write the six outputs of the bench, each rising through 0.6 V at its time (ns),
+# or staying at its start level where the time is {}
+proc stepFile {name arrivals {start 0.0}} {
+    set file [file join $::stepScratch $name]
+    set handle [open $file w]
+    for {set step 0} {$step <= 900} {incr step} {
+        set t [expr {$step * 0.01}]
+        set row {}
+        foreach arrival $arrivals {
+            if {$arrival eq {}} {
+                set value $start
+            } else {
+                set value [expr {min(1.2, max($start, 0.6 + 12.0 * ($t - $arrival)))}]
+            }
+            lappend row [format "%.6e %.6f" [expr {$t * 1e-9}] $value]
+        }
+        puts $handle [join $row " "]
+    }
+    close $handle
+    return $file
+}
+
+proc stepFigures {file} {
+    set figures [::tewa::step::figures $file 1.2]
+    dict map {name value} $figures {format %.3f $value}
+}
+
+test step-1 {steps are a quarter of the time from cell 2 to cell 6} -body {
+    stepFigures [stepFile good.dat {2.5 3.3 3.5 2.55 3.55 3.8 2.6 3.8 4.1}]
+} -result {cardinal_ps 200.000 dir_ps 250.000 kit_ps 300.000 ratio 0.667 dir_ratio 0.833 reached 1.000}
+
+test step-2 {the ratio follows the lines, in both orders of speed} -body {
+    stepFigures [stepFile swapped.dat {2.6 3.8 4.1 2.55 3.55 3.8 2.5 3.3 3.5}]
+} -result {cardinal_ps 300.000 dir_ps 250.000 kit_ps 200.000 ratio 1.500 dir_ratio 1.250 reached 1.000}
+
+test step-3 {a last cell that never fires reads as not reached} -body {
+    stepFigures [stepFile stopped.dat {2.5 3.3 {} 2.55 3.55 3.8 2.6 3.8 4.1}]
+} -result {cardinal_ps 200.000 dir_ps 250.000 kit_ps 300.000 ratio 0.667 dir_ratio 0.833 reached 0.000}
+
+test step-4 {a line that stops before cell 6 has no step and is not reached} -body {
+    stepFigures [stepFile short.dat {2.5 3.3 3.5 2.55 3.55 3.8 2.6 {} {}}]
+} -result {cardinal_ps 200.000 dir_ps 250.000 reached 0.000}
+
+test step-5 {cell 6 before cell 2 is refused} -body {
+    stepFigures [stepFile backwards.dat {3.3 2.5 3.5 2.55 3.55 3.8 2.6 3.8 4.1}]
+} -returnCodes error -match glob -result {step: the cell line reached cell 6 at 2.5e-09 s, not after cell 2 at 3.3e-09 s}
+
+test step-6 {an output 1 mV below VDD/2 when the marker rises is accepted} -body {
+    dict get [stepFigures [stepFile below.dat {2.5 3.3 3.5 2.55 3.55 3.8 2.6 3.8 4.1} 0.599]] cardinal_ps
+} -result 200.000
+
+test step-7 {an output 1 mV above VDD/2 when the marker rises is refused} -body {
+    stepFigures [stepFile above.dat {2.5 3.3 3.5 2.55 3.55 3.8 2.6 3.8 4.1} 0.601]
+} -returnCodes error -result {step: y2 is at 0.601 V when the marker rises, so the line fired early}
+
+test step-8 {a missing column is refused} -body {
+    set file [stepFile good.dat {2.5 3.3 3.5 2.55 3.55 3.8 2.6 3.8 4.1}]
+    set handle [open $file]
+    set lines [split [string trim [read $handle]] \n]
+    close $handle
+    set handle [open [file join $stepScratch cut.dat] w]
+    foreach line $lines {
+        puts $handle [join [lrange $line 0 end-2] " "]
+    }
+    close $handle
+    stepFigures [file join $stepScratch cut.dat]
+} -returnCodes error -match glob -result {*has 16 columns, expected 18*}
+
+test step-9 {a garbled number is refused} -body {
+    set file [stepFile good.dat {2.5 3.3 3.5 2.55 3.55 3.8 2.6 3.8 4.1}]
+    set handle [open $file]
+    set text [read $handle]
+    close $handle
+    set handle [open [file join $stepScratch garbled.dat] w]
+    puts -nonewline $handle [regsub {0\.600000} $text {0.6OO000}]
+    close $handle
+    stepFigures [file join $stepScratch garbled.dat]
+} -returnCodes error -match glob -result {*not a finite number*}
+
+test step-10 {a missing file is refused} -body {
+    stepFigures [file join $stepScratch none.dat]
+} -returnCodes error -match glob -result {*none.dat does not exist}
+
+test step-11 {the node table names the columns of the bench's wrdata line, in order} -body {
+    set handle [open [file join $::tewa::root bench step_delay.sp]]
+    set deck [read $handle]
+    close $handle
+    regexp -line {^wrdata\s+step\.dat\s+(.*)$} $deck -> columns
+    expr {[string trim $columns] eq [join [lmap node $::tewa::step::nodes {format v(%s) [lindex $node 2]}]]}
+} -result 1
+
+test step-post-1 {the post script prints the figures of the run folder} -body {
+    file copy -force [stepFile good.dat {2.5 3.3 3.5 2.55 3.55 3.8 2.6 3.8 4.1}] [file join $stepScratch step.dat]
+    set env(SIGNOFF_DIR) $stepScratch
+    set env(SIGNOFF_VDD) 1.2
+    exec tclsh [file join $::tewa::root bench step_delay_post.tcl]
+} -cleanup {
+    unset env(SIGNOFF_DIR) env(SIGNOFF_VDD)
+} -result "cardinal_ps = 200\ndir_ps = 250\nkit_ps = 300\nratio = 0.666667\ndir_ratio = 0.833333\nreached = 1"
+
+test step-post-2 {the post script fails on a missing waveform} -body {
+    set env(SIGNOFF_DIR) [file join $stepScratch nowhere]
+    set env(SIGNOFF_VDD) 1.2
+    list [catch {exec tclsh [file join $::tewa::root bench step_delay_post.tcl]} message] $message
+} -cleanup {
+    unset env(SIGNOFF_DIR) env(SIGNOFF_VDD)
+} -match glob -result {1 {step: wave read: *step.dat does not exist}}
+
+# Second simulation: the step of the extracted line against the typical Liberty's
+# YW to Y delay at the line's own input slew and load. The load is the input pins
+# that each Y drives (YW and YE of its neighbours, YS and YN of the idle cells) and
+# the bench's 2.5 fF of wiring.
+test step-liberty-1 {the extracted line's step agrees with the Liberty arc within 25 %} -body {
+    foreach file [list build/extracted/acla_dyn_x1.spice lib/tt/acla_dyn_x1.lib] {
+        if {![file exists [file join $::tewa::root $file]]} {
+            error "needs $file: run make build and make views"
+        }
+    }
+    set runs [file join $::tewa::root build signoff tewa.sim.step_delay spec step_delay]
+    file delete -force $runs
+    if {[catch {exec signoff sim [file join $::tewa::root signoff tewa.toml] step_delay --corner tt --at temp=27 2>@1} output]} {
+        if {![regexp -line {^step_delay tt} $output]} {
+            error "signoff sim of step_delay failed:\n$output"
+        }
+    }
+    set folder [lindex [glob -directory $runs -type d tt*] 0]
+    set data [::tewa::wave::read [file join $folder step.dat] [lmap node $::tewa::step::nodes {lindex $node 2}]]
+    set times [dict get $data time]
+    set figures [::tewa::step::figures [file join $folder step.dat] 1.2]
+
+    # Slew of a line cell's Y, 20 % to 80 %
+    set slew [expr {[::tewa::wave::slew $times [dict get $data y2] 0.24 0.96 rise 2e-9] * 1e9}]
+
+    # Load from the Liberty pin capacitances
+    set library [::tewa::liberty::read [file join $::tewa::root lib tt acla_dyn_x1.lib] acla_dyn_x1]
+    set pins [dict get [lindex [dict get $library cells] 0] pins]
+    set load 0.0025
+    foreach pin $pins {
+        if {[dict get $pin name] in {YN YE YW YS}} {
+            set load [expr {$load + [dict get $pin capacitance]}]
+        }
+    }
+    set arc [::tewa::liberty::arc $library acla_dyn_x1 Y YW]
+    set table [expr {[::tewa::liberty::specify_delay $arc cell_rise $slew $load] * 1e3}]
+    set step [dict get $figures cardinal_ps]
+    if {abs($step / $table - 1.0) > 0.25} {
+        error [format "the line steps in %.1f ps, the Liberty gives %.1f ps at %.4f ns and %.5f pF" $step $table $slew $load]
+    }
+    puts [format "step %.1f ps, Liberty YW to Y %.1f ps at %.4f ns and %.5f pF" $step $table $slew $load]
+    return ok
+} -result ok
+
+file delete -force $stepScratch
+cleanupTests
