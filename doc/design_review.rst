@@ -63,12 +63,149 @@ An independent review of the TEWA plan found the faults below by working through
      - Characterisation gets 1 minute a cell and corner, the block is routed alongside it, every bench has its own budget, and the critical path is planned at 45 minutes.
      - ``.ci/run`` prints the time of each stage, so the CI log shows every stage against its budget. The characterisation budget is one minute a cell and corner.
 
+Review of the keeper change
+---------------------------
+
+The first drawn acla_dyn_x1 and acla_dir_x1 lost their precharged state
+within 0.04 µs to 6 µs at 125 C, so both gained a foot Mu (gate U) under the
+neighbour pull-downs, a weak keeper of two series pmos Mk1 and Mk2 (gates Y)
+on x, and Mxn (gate x) from Y to VSS. A second review of that change found the
+faults below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 30 19
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Coverage
+   * - R11
+     - The single nmos strip of acla_dir_x1 grows by the gates and contacts of Mu and Mxn to about 6.10 µm, which no longer fits the 5.76 µm of a 12-site W_A.
+     - High
+     - acla_dir_x1 and acla_sync_x1 were floorplanned again before any cell was redrawn, and W_A is restated as 14 sites (6.72 µm) from acla_dir_x1, the wider of the two (specification, Array cells).
+     - signoff's drc, abutment, lvs, pex and lef on both redrawn cells, the unit tests ``pins-built-*`` on the new pin tables, and the routed block, which places every array cell at the new width.
+   * - R12
+     - With its clocks on, acla_sync_x1 is the paper's cell, whose floating nodes the first drawn cells could not hold, and the checkerboard cells face the same balance on their evaluation nodes.
+     - High
+     - acla_sync_x1 takes the foot, the keeper and Mxn (14 devices, floorplanned in the specification), and each checkerboard cell a weak keeper on its evaluation node.
+     - The retention rows of acla_sync_x1 and of the checkerboard pair, pending until the cells are drawn (``tewa:spec:retention_acla_sync_x1``, ``tewa:spec:retention_acla_ncb_pcb``).
+   * - R13
+     - Ramping Y with x at VDD (Mxn on), or x with Y at 0 V (keeper on), draws a charge that grows with the ramp's length, because the holder conducts. A single ramp therefore reads conduction as capacitance.
+     - High
+     - Each node is ramped over T and over 2T, and C V = 2 Q(T) − Q(2T), in which the conduction cancels. One node is checked against its AC admittance.
+     - The energy bench, pending (``tewa:spec:energy_eq2``), with a unit test in which a resistor across a node leaves its capacitance unchanged.
+   * - R14
+     - The net charge of U hides the charge that Y returns to U when U falls first, and VDD's charge through the keeper while x falls. The two errors partly cancel, so a ratio within 25 % would not show agreement with equation (2).
+     - Medium
+     - Each source's energy is reported as the integral of V times I, and VDD's charge during evaluation as a separate crowbar term.
+     - The energy bench, pending (``tewa:spec:energy_eq2``).
+   * - R15
+     - A narrow foot shared by the pull-downs slows a cell fed by one neighbour and one fed by two alike, which flattens gamma and p.
+     - Medium
+     - Mu is 0.60 µm, the width of the four 0.15 µm pull-downs that it may carry at once.
+     - The gamma_cell bench, pending (``tewa:spec:gamma_cell``). The sizing study below gives the delays against the foot's width.
+
+Sizing of acla_dyn_x1
+~~~~~~~~~~~~~~~~~~~~~
+
+The sizes were first chosen in a schematic-level study: the twelve devices
+with 1 fF of wiring on x and 3 fF on Y, a line of eight cells each loaded by
+four neighbour inputs and 1.5 fF for each, the kit line beside it, the
+keeper against one pull-down at five corners and three temperatures, and the
+retention state for 1 ms at -40, 27, 125 and 150 C. Those ngspice decks were
+not kept in the project. Every set held its state and fired everywhere, so
+speed decided. All widths are in µm, Mxn and each keeper device 0.15 µm.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Set
+     - Mpre
+     - Pull-downs
+     - Mu
+     - Mx
+     - Mdis
+     - Step over the kit line's, tt 27 C
+   * - A
+     - 0.3
+     - 0.15
+     - 1.0
+     - 0.3
+     - 0.3
+     - 0.868
+   * - B
+     - 0.3
+     - 0.15
+     - 1.0
+     - 0.6
+     - 0.3
+     - 0.611
+   * - C
+     - 0.15
+     - 0.15
+     - 0.7
+     - 0.75
+     - 0.15
+     - 0.574
+   * - E
+     - 0.15
+     - 0.15
+     - 0.7
+     - 0.6
+     - 0.15
+     - 0.620
+   * - G
+     - 0.15
+     - 0.15
+     - 0.6
+     - 3 × 0.15
+     - 0.15
+     - 0.543
+
+Wider pull-downs were slower, because they load every neighbour's Y. Fingers
+of 0.15 µm carry more current per µm in the kit's models than one wide
+finger, so Mx is drawn as narrow fingers. With set G a cell fed by one
+neighbour fired in 120.6 ps at tt 27 C and one fed by two in 90.8 ps; the
+ratio moved only from 0.733 to 0.786 as Mu went from 2.0 µm to 0.3 µm, so
+Mu is 0.60 µm, the width of the four pull-downs that it may carry at once.
+
+The drawn cell was then measured with the bench ``step_delay`` on its
+extracted netlist (``signoff sim signoff/tewa.toml step_delay --corner tt
+--at temp=27``), against 199.3 ps for the kit line:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Layout
+     - Wiring on x / Y (fF)
+     - Step (ps)
+     - Over the kit line's
+   * - set G as first drawn
+     - 2.16 / 1.81
+     - 163.1
+     - 0.818
+   * - x kept short and on poly, Mx four fingers
+     - 1.70 / 1.26
+     - 133.6
+     - 0.670
+   * - Mdis 1.20 µm (two fingers), so that DIS wins against Mx
+     - 1.70 / 1.26
+     - 137.0
+     - 0.688
+
+Mdis had to grow because signoff's logic and arcs checks raise DIS while U
+and the pull-downs are still high. x then stays low, and Mx, fed from U,
+holds Y near 0.9 V against a 0.15 µm Mdis, where the Liberty function needs
+it within 10 % of VSS.
+
 Equations (1) and (2) are those of *An Asynchronous Cellular Logic Network for Trigger-Wave Image Processing on Fine-Grain Massively Parallel Arrays* (Sections I and III). Gamma and the p-norm follow equation (4) of *Trigger-Wave Propagation in Arbitrary Metrics in Asynchronous Cellular Logic Arrays* (Section III).
 
 Second review
 -------------
 
-Three further cases were later raised against the plan by reading it. All three concern the die, which is not built yet, so each row gives the rule that the die's description (Shuttle die, Rules for the die) now carries and the pending row that stands for the case. C1 was run on two extracted cells with the bench ``coupling`` (``signoff sim signoff/tewa.toml coupling --corner tt``): the waiting cell's Y stepped to 0.49 V when a 6 fF neighbour net rose, and the cell fed by it fired, so the case holds. C2 needs prch_drv_x4 and the loop, which are not drawn, so it was not simulated. C3 holds by the hand calculation in its row.
+Three further cases were later raised against the plan by reading it. All three concern the die, which is not built yet, so each row gives the rule that the die's description (Shuttle die, Rules for the die) now carries and the pending row that stands for the case. C1 was run on two extracted cells with the bench ``coupling`` (``signoff sim signoff/tewa.toml coupling --corner tt``). On the first drawn cells the waiting cell's Y stepped to 0.49 V when a 6 fF neighbour net rose, and the cell fed by it fired, so the case held. Mxn now holds Y low whenever x is high: the same bench at each of the five corners gives a peak of 0.31 V (ff) to 0.35 V (sf) on the waiting Y, which Mxn pulls back to within 12 µV of VSS one nanosecond after the edge (ya_step_v), and the cell fed by it fires at none of them. The die's rule stays until die tiles are simulated with their own coupling, because a larger coupling or a slower U and M edge could still lift Y past the neighbour's threshold. C2 needs prch_drv_x4 and the loop, which are not drawn, so it was not simulated. C3 holds by the hand calculation in its row.
 
 .. list-table::
    :header-rows: 1

@@ -1,21 +1,30 @@
 Retention
 =========
 
-A waiting cell holds its precharged state only in its node capacitances, so
-leakage at high temperature decides how long an array can wait for a wave.
+A waiting cell must keep its precharged state until the wave arrives, however
+long the array waits and however hot it is. acla_dyn_x1 and acla_dir_x1 hold
+x with a weak keeper of two series pmos (gates on Y) and Y with Mxn (gate on
+x), so a waiting cell is driven on both nodes and holds without a time limit.
+prop_or_kp_x1 holds its NOR node with the keeper M8, and its P node is held
+low by M6 (3.12 µm) against M7 (0.15 µm).
+
 The bench ``retention`` holds acla_dyn_x1, acla_dir_x1 and prop_or_kp_x1 in
 their worst waiting state: evaluation after a precharge, U high, M low, the
 enables on, and every neighbour input tied to the cell's own output. A false
-trigger is x or NOR below VDD/2, or Y or P above VDD/2. The figure is the
-time from the end of precharge to the first false trigger, and a cell that
-holds through the 1 ms window reports 1000 us. The specification asks for at
-least 10 us at every corner at -40, 27 and 125 C.
+trigger is x or NOR below VDD/2, or Y or P above VDD/2. The figure is the time
+from the end of precharge to the first false trigger, and a cell that holds
+through the 1 ms window reports 1000 µs. The specification asks for at least
+10 µs at every corner at -40, 27 and 125 C, and at 150 C for the next release.
+A node that is not on its precharged side of VDD/2 when precharge ends stops
+the measurement with an error, unless its cell's output then rises, which is
+a trigger at once and reads 0 µs.
 
 Measured figures
 ----------------
 
-The table was made by ``tewa retain -temps {-40 27 125}`` on the extracted
-cells as committed (µs).
+The table was made by ``tewa retain -temps {-40 27 125}`` and
+``tewa retain -temps 150`` on the extracted cells as committed (µs). Every
+figure meets the specification's limit.
 
 .. list-table::
    :header-rows: 1
@@ -26,67 +35,50 @@ cells as committed (µs).
      - acla_dir_x1
      - prop_or_kp_x1
    * - tt
-     - -40 / 27 / 125
-     - 824 / 31.2 / 0.526
-     - 778 / 29.7 / 0.273
-     - 1000 / 1000 / 1000
+     - -40 / 27 / 125 / 150
+     - 1000 / 1000 / 1000 / 1000
+     - 1000 / 1000 / 1000 / 1000
+     - 1000 / 1000 / 1000 / 1000
    * - ss
-     - -40 / 27 / 125
-     - 1000 / 751 / 6.18
-     - 1000 / 707 / 5.25
-     - 1000 / 1000 / 1000
+     - -40 / 27 / 125 / 150
+     - 1000 / 1000 / 1000 / 1000
+     - 1000 / 1000 / 1000 / 1000
+     - 1000 / 1000 / 1000 / 1000
    * - ff
-     - -40 / 27 / 125
-     - 46.7 / 2.20 / 0.0755
-     - 44.2 / 2.20 / 0.0404
-     - 1000 / 1000 / 1000
+     - -40 / 27 / 125 / 150
+     - 1000 / 1000 / 1000 / 1000
+     - 1000 / 1000 / 1000 / 1000
+     - 1000 / 1000 / 1000 / 1000
    * - sf
-     - -40 / 27 / 125
-     - 475 / 17.7 / 0.298
-     - 459 / 17.2 / 0.272
-     - 1000 / 838 / 1000
+     - -40 / 27 / 125 / 150
+     - 1000 / 1000 / 1000 / 1000
+     - 1000 / 1000 / 1000 / 1000
+     - 1000 / 838.6 / 1000 / 1000
    * - fs
-     - -40 / 27 / 125
-     - 735 / 27.3 / 0.388
-     - 654 / 24.3 / 0.387
-     - 1000 / 1000 / 1000
+     - -40 / 27 / 125 / 150
+     - 1000 / 1000 / 1000 / 1000
+     - 1000 / 1000 / 1000 / 1000
+     - 1000 / 1000 / 1000 / 1000
 
-prop_or_kp_x1 meets the specification everywhere, also at 150 C, because
-its keeper holds NOR statically and M6 (3.12 µm) outweighs M7 (0.15 µm) on
-P. M7 was 0.30 µm at first, and P then rose past VDD/2 after 1.7 µs at sf
-125 C.
+At sf 27 C, P of prop_or_kp_x1 crosses VDD/2 after 838.6 µs, far above the
+10 µs limit but inside the window. It holds at 125 C and 150 C at the same corner.
 
-acla_dyn_x1 and acla_dir_x1 miss the specification at 125 C at every corner
-and at 27 C at ff. Both nodes float: x falls under the pull-down leakage,
-Y rises under the leakage of Mx and the gate leakage from x, and each
-change turns the other's devices further on, so the pair collapses
-together. Their rows stay open in ``signoff/pending``.
+Planted faults
+--------------
 
-Sizing attempts for acla_dyn_x1
--------------------------------
+Two planted faults delete a keeper, and the retention rows must catch them.
+``drop_dyn_keeper`` removes Mk1 and Mk2 of acla_dyn_x1 from schematic and
+layout, so that nothing holds x once precharge ends, and
+``drop_keeper`` removes M8 of prop_or_kp_x1, so that NOR is never precharged.
+signoff plants each in a copy of the project and requires the retention row
+of its cell to fail.
 
-Attempts 2 and 3 were run at schematic level by
-``scripts/retention_sizes.sh`` (the eight devices with 3 fF of wiring on x
-and on Y, 125 C, a 200 µs window), attempt 1 on the extracted layout.
+How to run it
+-------------
 
-.. list-table::
-   :header-rows: 1
-
-   * - Attempt
-     - Mpre / Mdis / Mx (µm)
-     - Result at 125 C
-   * - 1, as drawn
-     - 4.48 / 0.72 / 0.30
-     - 0.0755 (ff) to 6.18 (ss) µs, none held
-   * - 2
-     - 4.48 / 2.0 / 0.15
-     - held at tt and ss, 0.0575 µs at ff, 0.491 µs at fs, 1.31 µs at sf
-   * - 3
-     - 12 / 4.0 / 0.15
-     - held at tt, ss, ff and sf, 3.65 µs at fs
-
-Only Mpre 12 µm with Mdis 8 µm held at all five corners. That is about
-20 µm of device width more than acla_dyn_x1 has, which needs a cell of
-roughly twice W_A and more area than the kit's static equivalent
-(30.8 µm²). The limit is therefore out of reach within W_A with sg13_lv
-devices at L = 0.13 µm.
+``tewa retain`` runs the bench at every corner of the specification through
+``signoff sim`` and writes ``build/retain/retention.md`` with a verdict for
+each figure, and a plot of every waiting node against time for each corner
+and temperature, with a line at VDD/2. ``-corners`` and ``-temps`` narrow the
+run, and a partial run replaces only its own rows and plots. The command
+fails when a figure misses its limit.

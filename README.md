@@ -12,8 +12,16 @@ Liberty tables at three corners.
 The first cell, acla_dyn_x1, is the dynamic cell of Fig. 4 of the first
 paper, resized for sg13_lv devices at 1.2 V with L = 0.13 µm. Node x is
 precharged high by Mpre and discharged by the marker M or by any neighbour
-output. Y is charged from U through Mx once x has fallen, and discharged by
-DIS during precharge.
+output, through a foot Mu that only conducts while U is high. Y is charged
+from U through Mx once x has fallen, and discharged by DIS during precharge.
+Three devices that the paper's cell lacks hold a waiting cell at every
+corner: a weak keeper of two series pmos (Mk1 and Mk2, gates on Y) holds x
+high while Y is low, Mxn holds Y low while x is high, and the foot keeps a
+cell whose U is low from discharging x at all. Without them x and Y float
+during evaluation, and at 125 C leakage fires the cell within microseconds.
+The price is a short path from VDD to VSS while x falls, through the keeper
+until Y has risen, so the paper's claim of no direct path even during
+switching no longer holds exactly.
 
 | Port | Direction | Function |
 |---|---|---|
@@ -27,6 +35,14 @@ DIS during precharge.
 
 A cycle runs in this order: U and M low, DIS high, PRE_N low, then PRE_N
 high, DIS low, and U and M applied. During evaluation the inputs only rise.
+
+U is the supply of Y. When a cell fires, Mx charges Y and every input that Y
+drives from U, so the driver of U delivers that charge although U's Liberty
+capacitance is only the gate of the foot. Size a U driver for the pin
+capacitance of U plus the load of Y, and count its delay into that load as
+part of the Y rise, because the Liberty arcs of Y assume an ideal U. The die
+gives every pixel's U its own kit gate for this reason
+(specification, Driving U).
 
 prch_drv_x4 makes that order from one input. DIS follows PRE, PRE_N falls
 only once DIS is high, and PRE_N rises before DIS falls. It is an inverter
@@ -55,8 +71,38 @@ pull-down (Fig. 6b of the first paper). Its ports are those of acla_dyn_x1
 and CN, CE, CW and CS, and a neighbour input counts only while its enable
 is high.
 
-acla_dyn_x1 and acla_dir_x1 are array cells of width W_A (12 sites).
+acla_dyn_x1 and acla_dir_x1 are array cells of width W_A (14 sites), with
+the neighbour link pins at the same positions.
 prch_drv_x4 (21 sites) and prop_or_kp_x1 (14 sites) are row cells.
+
+## Cells against the kit
+
+The kit's static equivalent of one pixel is sg13g2_nor3_1 on M, YN and YE,
+sg13g2_nor2_1 on YW and YS, sg13g2_inv_1 on U and sg13g2_a21oi_1, which
+computes Y = U & (M | YN | YE | YW | YS). The table compares it with the two
+array cells at tt 27 C.
+
+| Figure | acla_dyn_x1 | acla_dir_x1 | kit pixel | Run |
+|---|---|---|---|---|
+| area (µm²) | 25.40 | 25.40 | 30.85 | cell boundary; the kit Liberty's areas |
+| step in a line of eight (ps) | 136.9 | 265.4 | 199.3 | bench `step_delay` |
+| step over the kit line's | 0.687 | 1.331 | 1 | bench `step_delay` |
+| YW to Y at 96.6 ps and 23.4 fF (ps) | 232 | 413 | 343 | typical Liberty (kit: nor2_1 A to Y falling, then a21oi_1 A2 to Y rising) |
+| internal energy of a firing (fJ) | 3.3 | 6.5 | 6.6 | typical Liberty, YW to Y at the same point |
+| leakage (pW) | 63 | 55 | 355 | typical Liberty, mean over its states |
+| retention | at least 1 ms | at least 1 ms | static | `tewa retain` at every corner, -40 to 150 C |
+
+The step figures come from `signoff sim signoff/tewa.toml step_delay
+--corner tt --at temp=27`, which runs the three lines side by side in one
+ngspice deck on extracted netlists, each Y loaded by its neighbours and
+2.5 fF of wiring. At the other corners acla_dyn_x1 steps in 0.66 to 0.77
+times the kit line's step (88 ps at ff -40 C, 247 ps at ss 125 C), and every
+line reaches its last cell at all five corners at -40, 27 and 125 C. The
+internal energy of the array cells counts only what VDD delivers, while the
+charge of Y and its load comes from U, so the two energy figures are not
+alike and the energy bench of the 8 x 8 array is the fair comparison.
+acla_dir_x1 is slower than the kit pixel, because each
+neighbour pull-down is a series pair and its Mx has three fingers.
 
 ## Tools
 
@@ -136,17 +182,25 @@ characterisation, with the committed LEF and Liberty views.
 `tewa char` writes one deck for a cell and corner. It runs every arc over
 the kit's 7 x 7 grid of input slew and load with `alter` in a `.control`
 block, one thread, and measures the waveforms in Tcl: 50 % delays, 20 % to
-80 % slews, input capacitance as charge over swing, leakage in driven
-states, and switching energy above the final state's static current.
+80 % slews, input capacitance as charge over swing, leakage in each state
+of the cell's set-up, and switching energy above the final state's static current.
 Dynamic cells start every run with a precharge, and their inputs only rise
 during evaluation.
 
-The deck loads the kit's models as signoff does (`cornerMOSlv.lib`,
-`.option klu method=gear reltol=1e-3`) and adds `trtol=0.05`, which
-tightens the time step on fast edges. Without it, a comparison run of
-acla_dyn_x1 at tt (the deck of `tewa char acla_dyn_x1 -corner tt` with and
-without the option) moved the fastest DIS fall delay by 2.6 ps (19 %) and
-other table points by up to 8.7 ps, so the option stays.
+The deck loads the kit's models and sets the simulator's options as
+signoff's arcs decks do (`cornerMOSlv.lib`, `.option noinit klu method=gear
+reltol=1e-3 chgtol=1e-16 trtol=0.15` and an abstol of 1 nA per volt of
+supply), because fast edges at small loads move by more than the 2 ps that
+the arcs check allows when the time step is controlled differently. A cell
+may set its own phase times. prop_or_kp_x1 is measured 2 ns after a
+precharge that ends with an 83 ps ramp, as signoff simulates it, because the
+fall of PRE kicks its P node below VSS and the gate's delay depends on how
+far P has recovered.
+
+Leakage is taken at an operating point in each state of the cell's set-up,
+starting from the held nodes at their waiting levels (x high and Y low in
+the array cells), so that the waiting state, which holds either way at DC,
+is the one that a precharge leaves.
 
 Each output's `max_capacitance` is the largest load at which every one of
 its transition tables stays within the library's `max_transition` at the
