@@ -56,7 +56,7 @@ proc ::tewa::pins::table {spec cell} {
         lappend rows $row
     }
 
-    # Skip the header row and read pin, x and mirror image
+    # Read pin, x and mirror image from each row after the header
     set result [dict create]
     foreach row [lrange $rows 1 end] {
         if {[llength $row] != 3} {
