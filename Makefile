@@ -51,7 +51,7 @@ build/stamp/%.spice: build/stamp/%.built
 
 # Characterise one cell at one corner once its extracted netlist or the
 # characteriser is newer than the Liberty
-CHAR_SOURCES := tcl/char.tcl tcl/liberty.tcl tcl/wave.tcl signoff/tewa.limits.toml
+CHAR_SOURCES := tcl/char.tcl tcl/liberty.tcl tcl/waveform.tcl signoff/tewa.limits.toml
 define char_rule
 build/lib/$(1)/%.lib: build/stamp/%.spice cells/%/char.tcl $(CHAR_SOURCES)
 	$$(TEWA) char $$* -corner $(1) -temp $$(TEMP_$(1))

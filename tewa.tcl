@@ -3,7 +3,7 @@
 namespace eval ::tewa {}
 set ::tewa::root [file dirname [file normalize [info script]]]
 
-foreach part {common wave liberty areas retention build char verilog retain} {
+foreach part {common waveform liberty areas retention build char verilog retain} {
     source [file join $::tewa::root tcl $part.tcl]
 }
 unset part

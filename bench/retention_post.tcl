@@ -2,7 +2,7 @@
 
 namespace eval ::tewa {}
 set ::tewa::root [file dirname [file dirname [file normalize [info script]]]]
-foreach part {wave retention} {
+foreach part {waveform retention} {
     source [file join $::tewa::root tcl $part.tcl]
 }
 

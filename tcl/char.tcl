@@ -411,7 +411,7 @@ proc ::tewa::char::measure {cell setup corner temp plan folder} {
         foreach source $sources {
             lappend names v_$source i_$source
         }
-        set data [::tewa::wave::read [file join $folder [dict get $plan leakage $stateNumber]] $names]
+        set data [::tewa::waveform::read [file join $folder [dict get $plan leakage $stateNumber]] $names]
 
         # Sum the power that every source delivers at the end of the hold
         set power 0.0
@@ -434,17 +434,17 @@ proc ::tewa::char::measure {cell setup corner temp plan folder} {
         set delays {}
         set transitions {}
         set energies {}
-        set static [lindex [dict get [::tewa::wave::read [file join $folder [dict get $plan static $arcNumber]] {vdd supply}] supply] end]
+        set static [lindex [dict get [::tewa::waveform::read [file join $folder [dict get $plan static $arcNumber]] {vdd supply}] supply] end]
         for {set i 0} {$i < [llength $slews]} {incr i} {
             for {set j 0} {$j < [llength $loads]} {incr j} {
                 set point [dict get $plan timing $arcNumber $i $j]
-                set data [::tewa::wave::read [file join $folder [dict get $point file]] [list in out supply]]
+                set data [::tewa::waveform::read [file join $folder [dict get $point file]] [list in out supply]]
                 set times [dict get $data time]
                 set start [expr {[dict get $point edge] * 1e-9}]
                 if {[catch {
-                    set delay [::tewa::wave::delay $times [dict get $data in] $times [dict get $data out] \
+                    set delay [::tewa::waveform::delay $times [dict get $data in] $times [dict get $data out] \
                         $half $inEdge $half $edge $start]
-                    set transition [::tewa::wave::slew $times [dict get $data out] $low $high $edge $start]
+                    set transition [::tewa::waveform::slew $times [dict get $data out] $low $high $edge $start]
                 } message]} {
                     return -code error "$cell arc $pin, slew [lindex $slews $i] ns, load [lindex $loads $j] pF: $message"
                 }
@@ -484,7 +484,7 @@ proc ::tewa::char::measure {cell setup corner temp plan folder} {
     # Input capacitance, charge over swing
     set pins {}
     foreach pin $inputs {
-        set data [::tewa::wave::read [file join $folder [dict get $plan capacitance $pin]] [list v i]]
+        set data [::tewa::waveform::read [file join $folder [dict get $plan capacitance $pin]] [list v i]]
         set times [dict get $data time]
         set charge [integral $times [dict get $data i] [expr {($edge_time - 0.05) * 1e-9}] [expr {($edge_time + 1.0) * 1e-9}]]
         set capacitance [expr {abs($charge) / $vdd * 1e12}]

@@ -48,7 +48,7 @@ proc ::tewa::retention::times {file nodes vdd} {
         }
     }
     set signals [lmap node $nodes {lindex $node 1}]
-    set data [::tewa::wave::read $file $signals]
+    set data [::tewa::waveform::read $file $signals]
     set times [dict get $data time]
     set last [lindex $times end]
     if {$last < $start + $window} {
@@ -62,7 +62,7 @@ proc ::tewa::retention::times {file nodes vdd} {
     foreach node $nodes {
         lassign $node cell signal edge
         set values [dict get $data $signal]
-        if {[catch {::tewa::wave::settle $times $values $start} level]} {
+        if {[catch {::tewa::waveform::settle $times $values $start} level]} {
             return -code error "retention: $signal of $cell: $level"
         }
         set side [dict get {fall above rise below} $edge]
@@ -72,7 +72,7 @@ proc ::tewa::retention::times {file nodes vdd} {
         }
 
         # Only a missing crossing means the node held; any other error stops the run
-        if {[catch {::tewa::wave::cross $times $values $half $edge $start} when]} {
+        if {[catch {::tewa::waveform::cross $times $values $half $edge $start} when]} {
             if {![string match {no * crossing of *} $when]} {
                 return -code error "retention: $signal: $when"
             }

@@ -23,7 +23,7 @@ proc ::tewa::step::arrivals {file vdd} {
         return -code error "step: supply '$vdd' is not a positive number of volts"
     }
     set signals [lmap node $nodes {lindex $node 2}]
-    set data [::tewa::wave::read $file $signals]
+    set data [::tewa::waveform::read $file $signals]
     set times [dict get $data time]
     set half [expr {$vdd / 2.0}]
     set result [dict create]
@@ -32,13 +32,13 @@ proc ::tewa::step::arrivals {file vdd} {
         set values [dict get $data $signal]
 
         # Refuse an output that is already high when the marker rises
-        if {[catch {::tewa::wave::settle $times $values $marker} level]} {
+        if {[catch {::tewa::waveform::settle $times $values $marker} level]} {
             return -code error "step: $signal: $level"
         }
         if {!($level < $half)} {
             return -code error [format "step: %s is at %.4g V when the marker rises, so the line fired early" $signal $level]
         }
-        if {[catch {::tewa::wave::cross $times $values $half rise $marker} when]} {
+        if {[catch {::tewa::waveform::cross $times $values $half rise $marker} when]} {
             if {![string match {no * crossing of *} $when]} {
                 return -code error "step: $signal: $when"
             }

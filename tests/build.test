@@ -5,7 +5,7 @@ namespace import ::tcltest::*
 
 namespace eval ::tewa {}
 set ::tewa::root [file dirname [file dirname [file normalize [info script]]]]
-foreach part {common wave liberty areas build char verilog} {
+foreach part {common waveform liberty areas build char verilog} {
     source [file join $::tewa::root tcl $part.tcl]
 }
 set buildRoot $::tewa::root

@@ -5,7 +5,7 @@ namespace import ::tcltest::*
 
 namespace eval ::tewa {}
 set ::tewa::root [file dirname [file dirname [file normalize [info script]]]]
-foreach part {common wave liberty char verilog} {
+foreach part {common waveform liberty char verilog} {
     source [file join $::tewa::root tcl $part.tcl]
 }
 set charRoot $::tewa::root

@@ -5,7 +5,7 @@ namespace import ::tcltest::*
 
 namespace eval ::tewa {}
 set ::tewa::root [file dirname [file dirname [file normalize [info script]]]]
-foreach part {common wave} {
+foreach part {common waveform} {
     source [file join $::tewa::root tcl $part.tcl]
 }
 set driverScratch [file join $::tewa::root build tests driver]
@@ -15,15 +15,15 @@ file mkdir $driverScratch
 # Judge the order of a PRE pulse's edges: DIS rises before PRE_N falls, and PRE_N
 # rises before DIS falls, all at half the supply; returns the four times in ns
 proc driverOrder {file vdd} {
-    set data [::tewa::wave::read $file {pre dis pre_n}]
+    set data [::tewa::waveform::read $file {pre dis pre_n}]
     set times [dict get $data time]
     set half [expr {$vdd / 2.0}]
-    set preUp [::tewa::wave::cross $times [dict get $data pre] $half rise]
-    set preDown [::tewa::wave::cross $times [dict get $data pre] $half fall $preUp]
-    set disUp [::tewa::wave::cross $times [dict get $data dis] $half rise]
-    set preNDown [::tewa::wave::cross $times [dict get $data pre_n] $half fall]
-    set preNUp [::tewa::wave::cross $times [dict get $data pre_n] $half rise $preDown]
-    set disDown [::tewa::wave::cross $times [dict get $data dis] $half fall $preDown]
+    set preUp [::tewa::waveform::cross $times [dict get $data pre] $half rise]
+    set preDown [::tewa::waveform::cross $times [dict get $data pre] $half fall $preUp]
+    set disUp [::tewa::waveform::cross $times [dict get $data dis] $half rise]
+    set preNDown [::tewa::waveform::cross $times [dict get $data pre_n] $half fall]
+    set preNUp [::tewa::waveform::cross $times [dict get $data pre_n] $half rise $preDown]
+    set disDown [::tewa::waveform::cross $times [dict get $data dis] $half fall $preDown]
     if {$disUp >= $preNDown} {
         error [format "PRE_N falls at %.4f ns, before DIS rises at %.4f ns" [expr {$preNDown * 1e9}] [expr {$disUp * 1e9}]]
     }

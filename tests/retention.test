@@ -5,7 +5,7 @@ namespace import ::tcltest::*
 
 namespace eval ::tewa {}
 set ::tewa::root [file dirname [file dirname [file normalize [info script]]]]
-foreach part {common wave retention areas} {
+foreach part {common waveform retention areas} {
     source [file join $::tewa::root tcl $part.tcl]
 }
 set retentionScratch [file join $::tewa::root build tests retention]

@@ -5,7 +5,7 @@ namespace import ::tcltest::*
 
 namespace eval ::tewa {}
 set ::tewa::root [file dirname [file dirname [file normalize [info script]]]]
-foreach part {common wave step liberty} {
+foreach part {common waveform step liberty} {
     source [file join $::tewa::root tcl $part.tcl]
 }
 set stepScratch [file join $::tewa::root build tests step]
@@ -138,12 +138,12 @@ test step-liberty-1 {the extracted line's step agrees with the Liberty arc withi
         }
     }
     set folder [lindex [glob -directory $runs -type d tt*] 0]
-    set data [::tewa::wave::read [file join $folder step.dat] [lmap node $::tewa::step::nodes {lindex $node 2}]]
+    set data [::tewa::waveform::read [file join $folder step.dat] [lmap node $::tewa::step::nodes {lindex $node 2}]]
     set times [dict get $data time]
     set figures [::tewa::step::figures [file join $folder step.dat] 1.2]
 
     # Slew of a line cell's Y, 20 % to 80 %
-    set slew [expr {[::tewa::wave::slew $times [dict get $data y2] 0.24 0.96 rise 2e-9] * 1e9}]
+    set slew [expr {[::tewa::waveform::slew $times [dict get $data y2] 0.24 0.96 rise 2e-9] * 1e9}]
 
     # Load from the Liberty pin capacitances
     set library [::tewa::liberty::read [file join $::tewa::root lib tt acla_dyn_x1.lib] acla_dyn_x1]

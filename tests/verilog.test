@@ -5,7 +5,7 @@ namespace import ::tcltest::*
 
 namespace eval ::tewa {}
 set ::tewa::root [file dirname [file dirname [file normalize [info script]]]]
-foreach part {common wave liberty verilog} {
+foreach part {common waveform liberty verilog} {
     source [file join $::tewa::root tcl $part.tcl]
 }
 set verilogLib [file join $::tewa::root lib tt acla_dyn_x1.lib]

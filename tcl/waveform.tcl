@@ -1,11 +1,11 @@
 # Waveform measurements
 
-namespace eval ::tewa::wave {
+namespace eval ::tewa::waveform {
     namespace export read cross slew delay settle
 }
 
 # Explain why a line of samples was refused
-proc ::tewa::wave::Diagnose {file lineNumber line columns signals} {
+proc ::tewa::waveform::Diagnose {file lineNumber line columns signals} {
     set fields [regexp -all -inline {\S+} $line]
     if {[llength $fields] != $columns} {
         return -code error -level 2 "wave read: $file line $lineNumber has\
@@ -21,7 +21,7 @@ proc ::tewa::wave::Diagnose {file lineNumber line columns signals} {
     return -code error -level 2 "wave read: $file line $lineNumber cannot be read"
 }
 
-proc ::tewa::wave::read {file signals} {
+proc ::tewa::waveform::read {file signals} {
     if {[llength $signals] == 0} {
         return -code error "wave read: no signal names given for $file"
     }
@@ -93,7 +93,7 @@ proc ::tewa::wave::read {file signals} {
 }
 
 # Check a pair of sample lists
-proc ::tewa::wave::CheckSamples {command times values} {
+proc ::tewa::waveform::CheckSamples {command times values} {
     if {[llength $times] != [llength $values]} {
         return -code error "wave $command: [llength $times] times but\
             [llength $values] values"
@@ -105,7 +105,7 @@ proc ::tewa::wave::CheckSamples {command times values} {
 }
 
 # Find the last sample at or before a time
-proc ::tewa::wave::Index {times time} {
+proc ::tewa::waveform::Index {times time} {
     set low 0
     set high [expr {[llength $times] - 1}]
     if {$time < [lindex $times 0]} {
@@ -122,7 +122,7 @@ proc ::tewa::wave::Index {times time} {
     return $low
 }
 
-proc ::tewa::wave::cross {times values level edge {after {}}} {
+proc ::tewa::waveform::cross {times values level edge {after {}}} {
     CheckSamples cross $times $values
     if {$edge ni {rise fall}} {
         return -code error "wave cross: edge must be rise or fall, not \"$edge\""
@@ -170,7 +170,7 @@ proc ::tewa::wave::cross {times values level edge {after {}}} {
     return -code error "no $direction crossing of $level after $after"
 }
 
-proc ::tewa::wave::slew {times values low high edge {after {}}} {
+proc ::tewa::waveform::slew {times values low high edge {after {}}} {
     if {![string is double -strict $low] || ![string is double -strict $high]
             || $low >= $high} {
         return -code error "wave slew: low \"$low\" must be a number below\
@@ -190,7 +190,7 @@ proc ::tewa::wave::slew {times values low high edge {after {}}} {
 
 # Search both crossings from the same start time. An output that moves before
 # the input then gives a negative delay instead of a later, unrelated edge.
-proc ::tewa::wave::delay {timesIn valuesIn timesOut valuesOut levelIn edgeIn
+proc ::tewa::waveform::delay {timesIn valuesIn timesOut valuesOut levelIn edgeIn
         levelOut edgeOut {after {}}} {
     set start [cross $timesIn $valuesIn $levelIn $edgeIn $after]
     if {$after eq ""} {
@@ -200,7 +200,7 @@ proc ::tewa::wave::delay {timesIn valuesIn timesOut valuesOut levelIn edgeIn
     return [expr {$end - $start}]
 }
 
-proc ::tewa::wave::settle {times values time} {
+proc ::tewa::waveform::settle {times values time} {
     CheckSamples settle $times $values
     if {![string is double -strict $time]} {
         return -code error "wave settle: time \"$time\" is not a number"
@@ -223,4 +223,4 @@ proc ::tewa::wave::settle {times values time} {
     return [expr {(1.0 - $fraction) * $v0 + $fraction * $v1}]
 }
 
-package provide tewa::wave 1.0
+package provide tewa::waveform 1.0
