@@ -88,7 +88,7 @@ interactive: $(BUILT)
 	@mkdir -p build/logs
 	printf 'tewa verilog acla_dyn_x1\nquit -noprompt\n' | \
 		magic -dnull -noconsole -rcfile $(MAGICRC) tewa.tcl > build/logs/interactive.log 2>&1
-	grep -q '^tewa: wrote build/verilog/acla_dyn_x1.v' build/logs/interactive.log || \
+	grep -Eq '^tewa: (wrote|kept) build/verilog/acla_dyn_x1.v' build/logs/interactive.log || \
 		{ echo "interactive: tewa verilog did not run inside Magic (build/logs/interactive.log)"; exit 1; }
 
 pending:
