@@ -15,11 +15,12 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 # Sources that every build and every characterisation reads
 TOOL_SOURCES := tewa.tcl bin/tewa $(wildcard tcl/*.tcl) signoff/tewa.toml signoff/tewa.limits.toml
+ARRAYS       := acla_array8 acla_array16
 BUILT        := $(CELLS:%=build/stamp/%.built)
 LIBS         := $(foreach corner,$(CORNERS),$(CELLS:%=build/lib/$(corner)/%.lib))
 
-.PHONY: all views build frame char verilog verilog-from-new check signoff test retain \
-	interactive pending clean
+.PHONY: all views build arrays icarus frame char verilog verilog-from-new check signoff test \
+	retain interactive examples pending clean
 
 all: views
 
@@ -29,10 +30,18 @@ views: $(LIBS)
 	mkdir -p lef verilog $(addprefix lib/,$(CORNERS))
 	cp $(CELLS:%=build/lef/%.lef) lef/
 	for corner in $(CORNERS); do cp $(CELLS:%=build/lib/$$corner/%.lib) lib/$$corner/ || exit 1; done
-	cp $(CELLS:%=build/verilog/%.v) verilog/
+	cp $(CELLS:%=build/verilog/%.v) $(ARRAYS:%=build/verilog/%.v) verilog/
 	cp build/doc/areas.rst doc/areas.rst
 
-build: $(BUILT)
+build: $(BUILT) arrays
+
+# Netlists of the compact arrays, from the cell model's ports
+arrays:
+	tclsh arrays/verilog.tcl
+
+# Both arrays in Icarus on every image, and the results page
+icarus: arrays
+	tclsh scripts/icarus.tcl
 
 .SECONDEXPANSION:
 build/stamp/%.built: $$(wildcard cells/%/*) $(TOOL_SOURCES)
@@ -82,6 +91,14 @@ test:
 retain: $(BUILT)
 	$(TEWA) retain -corners tt -temps '{-40 27 125}'
 
+# The reference and the Icarus arrival map of one image, as the README runs them
+examples: $(BUILT)
+	$(TEWA) reference -image tests/cases/holes16.pbm -marker border -out build/examples/holes16.pbm
+	$(TEWA) wave -image tests/cases/holes16.pbm -marker border -sim icarus -out build/examples/holes16_wave.pbm
+	grep -v '^#' build/examples/holes16.pbm > build/examples/reference.map
+	grep -v '^#' build/examples/holes16_wave.pbm > build/examples/icarus.map
+	cmp build/examples/reference.map build/examples/icarus.map
+
 # Start Magic as the README does and give it one command on its input
 interactive: $(BUILT)
 	@test -f "$(MAGICRC)" || { echo "interactive: no Magic start-up file under PDK_ROOT"; exit 1; }
@@ -104,8 +121,8 @@ check:
 	[ $$status = 0 ] && { $(STAGE) frame $(MAKE) frame || status=1; }; \
 	[ $$status = 0 ] && { $(STAGE) characterisation-and-block $(MAKE) -j $(JOBS) char verilog block || status=1; }; \
 	[ $$status = 0 ] && { $(STAGE) signoff $(MAKE) signoff || status=1; }; \
-	$(STAGE) tests $(MAKE) test || status=1; \
-	[ $$status = 0 ] && { $(STAGE) commands $(MAKE) retain interactive views || status=1; }; \
+	$(STAGE) tests $(MAKE) test icarus || status=1; \
+	[ $$status = 0 ] && { $(STAGE) commands $(MAKE) retain interactive examples views || status=1; }; \
 	$(MAKE) --no-print-directory pending; \
 	exit $$status
 

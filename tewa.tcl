@@ -3,13 +3,13 @@
 namespace eval ::tewa {}
 set ::tewa::root [file dirname [file normalize [info script]]]
 
-foreach part {common waveform liberty areas retention build char verilog retain} {
+foreach part {common waveform liberty areas retention build char verilog retain image reference wave} {
     source [file join $::tewa::root tcl $part.tcl]
 }
 unset part
 
 proc tewa {args} {
-    set commands {build char verilog wave gamma retain die}
+    set commands {build char verilog wave gamma retain reference die}
     if {[llength $args] == 0} {
         return -code error "usage: tewa COMMAND ARGS (commands: [join $commands {, }])"
     }
@@ -19,7 +19,9 @@ proc tewa {args} {
         char    { return [::tewa::char::run {*}$args] }
         verilog { return [::tewa::verilog::run {*}$args] }
         retain  { return [::tewa::retain::run {*}$args] }
-        wave - gamma - die {
+        reference { return [::tewa::reference::run {*}$args] }
+        wave    { return [::tewa::arrival::run {*}$args] }
+        gamma - die {
             return -code error "tewa $command is not built yet (pending row command:tewa_$command)"
         }
         default {

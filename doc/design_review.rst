@@ -26,12 +26,12 @@ An independent review of the TEWA plan found the faults below by working through
      - Iterated as written, equation (1) never settles on a 1 x 3 object marked in the middle, which goes 010, 101, 010 and so on. It also lets a marker on a pixel with u = 0 seed its neighbours, which the cell cannot do.
      - High
      - The reference iterates ``y = u & (m | y | yN | yE | yW | yS)`` from y = 0 until no pixel changes. The term y stands for the state that the cell holds in x.
-     - Unit tests of the reference iteration on the 1 x 3 object and on a marker over u = 0 (``study:reference``, pending).
+     - The unit tests ``reference-r3-1`` and ``reference-r3-2`` (the 1 x 3 object, which the literal equation turns 010, 101, 010, and a marker over u = 0) and ``reference-label-1`` (three y maps labelled by reading each pixel).
    * - R4
      - With ``Y = U & (M | YN | YE | YW | YS)`` as a plain continuous assignment, every region of u = 1 without a marker is a loop that starts unknown in Icarus and stays unknown. Images with a second object or a hole then disagree with the reference.
      - High
      - The Verilog model of acla_dyn_x1 keeps the precharge state of x, DIS appears in the Liberty function, and every Icarus run begins with a precharge.
-     - The logic check of ``signoff`` on acla_dyn_x1 judges the model against the function. The Icarus runs on the 20 images are pending (``study:icarus``).
+     - The logic check of ``signoff`` on acla_dyn_x1 judges the model against the function, and ``make icarus`` runs acla_array8 and acla_array16 in Icarus on all twenty images, each starting with a precharge, against the reference (``doc/icarus.rst``, and the unit tests ``arrays-icarus-*``).
    * - R5
      - Rows flipped about the x axis bring Y of one row and Y of the next onto the same fixed Metal2 track, so the extracted array fails LVS. Metal at a cell's side also breaks the LEF rule for row cells.
      - High

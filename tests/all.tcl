@@ -35,14 +35,43 @@ set scratch [file join $root build tests]
 file delete -force $scratch
 file mkdir $scratch
 
-# Run each file in its own interpreter and collect the verdict of every test
+# Run the files side by side, each in its own interpreter, as many at once as
+# TEWA_TEST_JOBS says (default: the machine's cores)
+set jobs [expr {[info exists ::env(TEWA_TEST_JOBS)] ? $::env(TEWA_TEST_JOBS) : [exec nproc]}]
+if {![string is integer -strict $jobs] || $jobs < 1} {
+    puts "TEWA_TEST_JOBS must be a whole number of at least 1, not '$jobs'"
+    exit 1
+}
+set files [lsort [glob -directory $here *.test]]
+set running {}
+set outputs [dict create]
+proc finish {channel file} {
+    global outputs
+    set output [read $channel]
+    catch {close $channel}
+    dict set outputs $file $output
+    puts "-- [file tail $file] finished"
+    flush stdout
+}
+foreach file $files {
+    while {[llength $running] >= $jobs} {
+        set running [lassign $running oldest]
+        finish {*}$oldest
+    }
+    set channel [open "|[list [info nameofexecutable] $file -verbose pf -tmpdir $scratch] 2>@1"]
+    lappend running [list $channel $file]
+}
+foreach entry $running {
+    finish {*}$entry
+}
+
+# Collect the verdict of every test, file by file
 set passed {}
 set failed {}
 set broken {}
-foreach file [lsort [glob -directory $here *.test]] {
+foreach file $files {
+    set output [dict get $outputs $file]
     puts "== [file tail $file]"
-    flush stdout
-    set status [catch {exec [info nameofexecutable] $file -verbose pf -tmpdir $scratch 2>@1} output]
     puts $output
     set seen 0
     foreach line [split $output \n] {
