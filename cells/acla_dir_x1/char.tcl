@@ -8,7 +8,7 @@ dict create \
     inputs {U M YN YE YW YS CN CE CW CS DIS PRE_N} \
     output Y \
     load_supply {Y U} \
-    dynamic {x Y} \
+    dynamic {x Y foot} \
     nodeset {x 1 Y 0} \
     function {!DIS & U & (M | (YN & CN) | (YE & CE) | (YW & CW) | (YS & CS))} \
     precharge {DIS 1 PRE_N 0} \

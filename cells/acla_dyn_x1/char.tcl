@@ -4,7 +4,7 @@ dict create \
     inputs {U M YN YE YW YS DIS PRE_N} \
     output Y \
     load_supply {Y U} \
-    dynamic {x Y} \
+    dynamic {x Y foot} \
     nodeset {x 1 Y 0} \
     function {!DIS & U & (M | YN | YE | YW | YS)} \
     precharge {DIS 1 PRE_N 0} \
