@@ -32,12 +32,20 @@ views: $(LIBS)
 	for corner in $(CORNERS); do cp $(CELLS:%=build/lib/$$corner/%.lib) lib/$$corner/ || exit 1; done
 	cp $(CELLS:%=build/verilog/%.v) $(ARRAYS:%=build/verilog/%.v) verilog/
 	cp build/doc/areas.rst doc/areas.rst
+	cp build/doc/links.rst doc/links.rst
 
 build: $(BUILT) arrays
 
-# Netlists of the compact arrays, from the cell model's ports
-arrays:
+# Compact arrays: layouts, schematics and extracted netlists, and the Verilog netlists from the cell model's ports
+ARRAY_SOURCES := arrays/layout.tcl arrays/schematic.tcl arrays/verilog.tcl tewa.tcl tcl/common.tcl tcl/build.tcl signoff/tewa.toml
+arrays: $(ARRAYS:%=build/stamp/%.built)
 	tclsh arrays/verilog.tcl
+	tclsh scripts/links.tcl
+
+build/stamp/acla_array%.built: build/stamp/acla_dyn_x1.built $(ARRAY_SOURCES)
+	$(TEWA) array $*
+	@mkdir -p $(dir $@)
+	@touch $@
 
 # Both arrays in Icarus on every image, and the results page
 icarus: arrays

@@ -7,9 +7,10 @@ foreach part {common waveform liberty areas retention build char verilog retain 
     source [file join $::tewa::root tcl $part.tcl]
 }
 unset part
+source [file join $::tewa::root arrays layout.tcl]
 
 proc tewa {args} {
-    set commands {build char verilog wave gamma retain reference die}
+    set commands {build char verilog array wave gamma retain reference die}
     if {[llength $args] == 0} {
         return -code error "usage: tewa COMMAND ARGS (commands: [join $commands {, }])"
     }
@@ -18,6 +19,7 @@ proc tewa {args} {
         build   { return [::tewa::build::run {*}$args] }
         char    { return [::tewa::char::run {*}$args] }
         verilog { return [::tewa::verilog::run {*}$args] }
+        array   { return [::tewa::arraylayout::run {*}$args] }
         retain  { return [::tewa::retain::run {*}$args] }
         reference { return [::tewa::reference::run {*}$args] }
         wave    { return [::tewa::arrival::run {*}$args] }

@@ -279,14 +279,75 @@ one row boundary never share a column over the same height.
      - vertical links between rows, in the link columns
    * - Metal3
      - horizontal links between neighbours in a row, the jogs of the
-       vertical links, and the U, M, DIS and PRE_N lines along a row
+       vertical links, and the DIS and PRE_N lines along a row
    * - Metal4, Metal5
      - free for the block above
 
-Until the compact arrays are extracted, the benches load each Y with 2.5 fF
-of wiring. That is four links of about 6.5 µm of 0.20 µm Metal2 or Metal3,
-at about 0.093 fF/µm from the kit's technology LEF (area and edge
-capacitance), plus their vias.
+Compact arrays
+~~~~~~~~~~~~~~
+
+acla_array8 and acla_array16 are drawn by ``tewa array 8`` and ``tewa array
+16`` (the generator ``arrays/layout.tcl``) from the built LEF of
+acla_dyn_x1, which gives the via landing on each pin. Rows abut and share
+their rails, row 0 is at the top, and every odd row is turned. The wires are
+0.20 µm wide, on the 10 nm grid, with one Via1 or Via2 cut at each end.
+
+.. list-table:: Metal3 tracks of a row, from its own lower edge
+   :header-rows: 1
+
+   * - Track
+     - y (µm)
+     - Unturned row
+     - Turned row
+   * - low
+     - 0.25
+     - jog of the link into YS
+     - jog of the link from Y into the unturned row below
+   * - t1
+     - 0.73
+     - links from the west neighbour into YW
+     - PRE_N
+   * - t2, t3
+     - 1.20, 1.67
+     - links from the east neighbour into YE, by the parity of the source column
+     - t3: DIS
+   * - t4, t5
+     - 2.14, 2.61
+     - t4: DIS
+     - links from the west neighbour into YE, by the parity of the source column
+   * - t6
+     - 3.08
+     - PRE_N
+     - links from the east neighbour into YW
+   * - high
+     - 3.53
+     - jog of the link from Y into the turned row above
+     - jog of the link into YS
+
+Each input on the edge of the array
+is tied to VSS through the same columns and tracks, and tie lines run along
+the top and bottom edges. Metal2 straps beside the array join the rails and
+the row lines: VSS at 0.60 µm and DIS and PRE_N at 1.20 µm and 1.80 µm left
+of the array, and VSS and VDD at 0.60 µm and 1.80 µm right of it. Every
+pixel's U, M and Y are labelled on their Metal1 pins (U_P, M_P and Y_P, with
+P = row × N + column), so that the extracted netlist can be driven and read
+pixel by pixel. The array schematic is written by ``arrays/schematic.tcl``
+from the cell's schematic netlist, with the same ports.
+
+The links of two interior pixels, one in each orientation, are measured by
+``scripts/links.tcl`` from the plan of acla_array16 and its extracted
+netlist, which ``make arrays`` writes:
+
+.. include:: links.rst
+
+The benches that use lines of cells (``step_delay``, ``coupling``) load each
+Y with 2.5 fF of wiring, which was estimated from four links of 6.5 µm at
+0.093 fF/µm before the arrays were drawn. The drawn links are longer,
+because a turned row brings Y to the other side of the cell, and they couple
+to their neighbours, so one link carries about 1.4 fF and a Y in the
+array about 8.1 fF of wiring, against 1.27 fF in the cell alone (the table
+above). The
+step of a row of the extracted array is given under Step delay.
 
 Floorplan of acla_dir_x1
 ~~~~~~~~~~~~~~~~~~~~~~~~

@@ -16,9 +16,11 @@ namespace eval ::tewa::step {
 }
 
 # Arrival of each output at VDD/2 after the marker, or {} where it never rises
-proc ::tewa::step::arrivals {file vdd} {
+proc ::tewa::step::arrivals {file vdd {nodes {}}} {
     variable marker
-    variable nodes
+    if {$nodes eq {}} {
+        set nodes $::tewa::step::nodes
+    }
     if {![string is double -strict $vdd] || !($vdd > 0) || $vdd == Inf} {
         return -code error "step: supply '$vdd' is not a positive number of volts"
     }
@@ -50,14 +52,24 @@ proc ::tewa::step::arrivals {file vdd} {
 }
 
 # Figures of the bench: each line's step in ps from cell 2 to cell 6, each
-# cell's ratio to the kit line, and whether every wave reached its last cell
-proc ::tewa::step::figures {file vdd} {
-    variable lines
-    set arrivals [arrivals $file $vdd]
+# cell's ratio to the kit line, and whether every wave reached its last cell,
+# which is the third of each line's nodes
+proc ::tewa::step::figures {file vdd {nodes {}} {lines {}}} {
+    if {$nodes eq {}} {
+        set nodes $::tewa::step::nodes
+    }
+    if {$lines eq {}} {
+        set lines $::tewa::step::lines
+    }
+    set arrivals [arrivals $file $vdd $nodes]
     set reached 1
     set figures [dict create]
     foreach {line name} $lines {
-        lassign [lmap index {2 6 7} {dict get $arrivals $line $index}] second sixth last
+        set indices [lmap node $nodes {expr {[lindex $node 0] eq $line ? [lindex $node 1] : [continue]}}]
+        if {[lrange $indices 0 1] ne {2 6} || [llength $indices] != 3} {
+            return -code error "step: the $line line must give cells 2, 6 and its last cell, not [join $indices {, }]"
+        }
+        lassign [lmap index $indices {dict get $arrivals $line $index}] second sixth last
         if {$last eq {}} {
             set reached 0
         }

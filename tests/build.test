@@ -379,18 +379,19 @@ test build-areas-24 {a garbled report line stops the table} -body {
 test build-areas-25 {a build measures the diffusion of acla_dyn_x1 from its layout} -setup {
     set copy [buildProject areas]
 } -body {
-    # The rectangles of both nodes are listed with the areas-1 and areas-2 tests of retention.test
+    # The rectangles of x and Y are listed with the areas-1 and areas-2 tests of retention.test; the
+    # foot's figure is this build's own and has no such list
     lassign [buildTewa $copy build acla_dyn_x1] status out err
     list $status [split [string trim [buildRead [file join $copy build areas acla_dyn_x1.areas]]] \n] \
         [lsearch -all -inline [split $out \n] {tewa: acla_dyn_x1 node*}] $err
-} -result {0 {{acla_dyn_x1 x 0.322500 0.402000} {acla_dyn_x1 Y 0.324600 0.312000}} {{tewa: acla_dyn_x1 node x: n diffusion 0.3225 um2, p diffusion 0.4020 um2} {tewa: acla_dyn_x1 node Y: n diffusion 0.3246 um2, p diffusion 0.3120 um2}} {}}
+} -result {0 {{acla_dyn_x1 x 0.322500 0.402000} {acla_dyn_x1 Y 0.324600 0.312000} {acla_dyn_x1 foot 0.454500 0.000000}} {{tewa: acla_dyn_x1 node x: n diffusion 0.3225 um2, p diffusion 0.4020 um2} {tewa: acla_dyn_x1 node Y: n diffusion 0.3246 um2, p diffusion 0.3120 um2} {tewa: acla_dyn_x1 node foot: n diffusion 0.4545 um2, p diffusion 0.0000 um2}} {}}
 
 test build-areas-26 {a dynamic node that the layout lacks stops the build and publishes nothing} -setup {
     set copy [buildProject nonode]
     set file [file join $copy cells acla_dyn_x1 char.tcl]
     set text [buildRead $file]
-    if {[regsub {dynamic \{x Y\}} $text {dynamic {x Q}} text] != 1} {
-        error "cells/acla_dyn_x1/char.tcl has no 'dynamic {x Y}'"
+    if {[regsub {dynamic \{x Y foot\}} $text {dynamic {x Q foot}} text] != 1} {
+        error "cells/acla_dyn_x1/char.tcl has no 'dynamic {x Y foot}'"
     }
     buildWrite $file $text
     set before [buildViews $copy]

@@ -87,6 +87,7 @@ array cells at tt 27 C.
 | area (µm²) | 25.40 | 25.40 | 30.85 | cell boundary; the kit Liberty's areas |
 | step in a line of eight (ps) | 136.9 | 265.4 | 199.3 | bench `step_delay` |
 | step over the kit line's | 0.687 | 1.331 | 1 | bench `step_delay` |
+| step along row 8 of the extracted acla_array16 (ps) | 163.0 | | | bench `step_array` |
 | YW to Y at 96.6 ps and 23.4 fF (ps) | 232 | 413 | 343 | typical Liberty (kit: nor2_1 A to Y falling, then a21oi_1 A2 to Y rising) |
 | internal energy of a firing (fJ) | 3.3 | 6.5 | 6.6 | typical Liberty, YW to Y at the same point |
 | leakage (pW) | 63 | 55 | 355 | typical Liberty, mean over its states |
@@ -101,6 +102,14 @@ line reaches its last cell at all five corners at -40, 27 and 125 C. The
 internal energy of the array cells counts only what VDD delivers, while the
 charge of Y and its load comes from U, so the two energy figures are not
 alike and the energy bench of the 8 x 8 array is the fair comparison.
+The drawn arrays carry more wiring than that estimate: a Y of acla_array16
+has about 6.8 fF of wiring beyond the cell's own (specification, Compact
+arrays). `signoff sim signoff/tewa.toml step_array --corner tt` fires row 8
+of the extracted acla_array16 from its first cell, with every other pixel's
+U low, and gives a step of 163.0 ps from cell 2 to cell 6. The line bench
+with 6.8 fF of wiring on each Y (`signoff sim signoff/tewa.toml step_delay
+--corner tt --at cwire=6.8e-15`) gives 167.6 ps for acla_dyn_x1 and
+233.1 ps for the kit line, a ratio of 0.72.
 acla_dir_x1 is slower than the kit pixel, because each
 neighbour pull-down is a series pair and its Mx has three fingers.
 
@@ -150,6 +159,7 @@ for example `bin/tewa retain -temps '{-40 27 125}'` or
 | `tewa build CELL` | netlists the schematic, writes GDS and LEF from the layout, calls `signoff extract` (extraction and LVS) and writes the Verilog model |
 | `tewa char CELL -corner C ?-temp T? ?-out DIR?` | characterises the extracted netlist in one ngspice session, prints its progress by arcs, and writes `build/lib/C/CELL.lib`; a temperature other than the corner's goes to `build/lib/C_TC/` |
 | `tewa verilog CELL` | writes the Verilog model with specify delays from the typical Liberty |
+| `tewa array SIZE` | draws the compact array acla_array8 or acla_array16 of acla_dyn_x1, writes its GDS, LEF and schematic netlist into `build/arrays/`, and extracts it and matches it with the schematic (`build/extracted/`) |
 | `tewa retain ?-temps {-40 27 125}? ?-corners {tt ss}?` | runs the retention bench, writes `build/retain/retention.md` with a verdict for every figure against the specification's limit, and a plot of each waiting node against time for each corner and temperature; it fails when a figure misses its limit |
 | `tewa reference -image FILE -marker MARKER -out FILE.pbm` | iterates equation (1) on a PBM image and writes the final y map, and with `-marker border` also the filled image; prints the number of sweeps |
 | `tewa wave -image FILE -marker MARKER -sim icarus ?-out FILE.pbm?` | runs acla_array8 or acla_array16 (by the image's size) in Icarus with the cell's Verilog model and writes the final Y map, an arrival table in ns and a PNG of arrival times |
@@ -175,10 +185,17 @@ y = u & (m | y | yN | yE | yW | yS) from y = 0 until nothing changes, which
 is equation (1) of the first paper with the cell's own state, so that it
 settles where the literal equation would oscillate.
 
-`make arrays` writes the structural Verilog of acla_array8 and
-acla_array16 from the cell's model, with every second row turned by 180
-degrees as in a compact array, and checks every cell's neighbours against
-the grid. `make icarus` runs both arrays on every image and writes
+`make arrays` draws acla_array8 and acla_array16 with `tewa array`, and
+writes the structural Verilog of both from the cell's model, with every
+second row turned by 180 degrees as in the layout, and checks every cell's
+neighbours against the grid. The layout generator (`arrays/layout.tcl`)
+abuts the cells, turns every second row, draws the north-south links on
+Metal2 and the east-west links on Metal3 on the track plan of the
+specification, ties the inputs on the array's edge to VSS, and labels every
+pixel's U, M and Y as ports. The array schematic is written from the cell's
+schematic netlist by `arrays/schematic.tcl`, never from the layout. signoff
+judges both arrays as blocks (drc, lvs, pex and lef), and only their
+generators are committed. `make icarus` runs both arrays on every image and writes
 `doc/icarus.rst`, which compares each final map with the reference. A
 mismatch is listed there and printed as a line for the pending list; it
 does not stop the run.
