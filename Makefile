@@ -99,13 +99,17 @@ test:
 retain: $(BUILT)
 	$(TEWA) retain -corners tt -temps '{-40 27 125}'
 
-# The reference and the Icarus arrival map of one image, as the README runs them
-examples: $(BUILT)
+# The reference and the arrival maps of one image in Icarus and in ngspice, as the README runs them
+examples: $(BUILT) arrays
 	$(TEWA) reference -image tests/cases/holes16.pbm -marker border -out build/examples/holes16.pbm
 	$(TEWA) wave -image tests/cases/holes16.pbm -marker border -sim icarus -out build/examples/holes16_wave.pbm
+	$(TEWA) wave -image tests/cases/holes16.pbm -marker border -out build/examples/holes16_spice.pbm
 	grep -v '^#' build/examples/holes16.pbm > build/examples/reference.map
 	grep -v '^#' build/examples/holes16_wave.pbm > build/examples/icarus.map
+	grep -v '^#' build/examples/holes16_spice.pbm > build/examples/spice.map
 	cmp build/examples/reference.map build/examples/icarus.map
+	cmp build/examples/reference.map build/examples/spice.map
+	tclsh scripts/arrivals.tcl build/examples/holes16_spice.arrival.txt build/examples/holes16_wave.arrival.txt
 
 # Start Magic as the README does and give it one command on its input
 interactive: $(BUILT)

@@ -3,7 +3,7 @@
 namespace eval ::tewa {}
 set ::tewa::root [file dirname [file normalize [info script]]]
 
-foreach part {common waveform liberty areas retention build char verilog retain image reference wave} {
+foreach part {common waveform liberty areas retention build char verilog retain image reference wave arraysim} {
     source [file join $::tewa::root tcl $part.tcl]
 }
 unset part

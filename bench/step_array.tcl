@@ -3,7 +3,7 @@
 namespace eval ::tewa {}
 set ::tewa::root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $::tewa::root arrays schematic.tcl]
-foreach part {waveform step} {
+foreach part {common waveform step arraysim} {
     source [file join $::tewa::root tcl $part.tcl]
 }
 
@@ -38,13 +38,15 @@ proc ::tewa::steparray::nodes {} {
 # parameters from signoff, under which ngspice renames the VDD node inside a subcircuit
 # of some 200 ports or more to {vdd}, so the array's pmos bulks float; a command bench's
 # header has no such line.
-proc ::tewa::steparray::deck {header netlist} {
+proc ::tewa::steparray::deck {header netlist vdd} {
     variable size
     variable row
     set lines [list \
         "* Step delay along row $row of the extracted acla_array$size" \
         ".include $header" \
         ".include $netlist" \
+        "* the options of the array runs of tewa wave, without which a run takes nine minutes" \
+        ".option $::tewa::arraysim::options abstol=[expr {1e-9 * $vdd}]" \
         "VVDD VDD 0 {vdd}" {} \
         "* precharge until 1 ns, U of the row at 1.2 ns, the marker of its first cell at 2 ns" \
         "VDIS DIS 0 PWL(0 {vdd} 1n {vdd} 1.05n 0)" \
@@ -63,7 +65,7 @@ proc ::tewa::steparray::deck {header netlist} {
     lappend lines "$line acla_array$size" {} \
         ".control" \
         "set numdgt=8" \
-        "tran 5p 12n 0 5p" \
+        "tran 5p 12n 0 20p" \
         "* keep these columns in the order of the step table" \
         "wrdata [file join $::env(SIGNOFF_DIR) step.dat] v(y2) v(y6) v(y15)" \
         ".endc" \
@@ -81,7 +83,7 @@ proc ::tewa::steparray::run {} {
     set folder $::env(SIGNOFF_DIR)
     set deck [file join $folder step_array.sp]
     set handle [open $deck w]
-    puts -nonewline $handle [deck $::env(SIGNOFF_HEADER) $::env(SIGNOFF_NETLIST)]
+    puts -nonewline $handle [deck $::env(SIGNOFF_HEADER) $::env(SIGNOFF_NETLIST) $::env(SIGNOFF_VDD)]
     close $handle
     puts stderr "step_array: running row 8 of acla_array16 in ngspice"
     set log [file join $folder step_array.log]

@@ -1,15 +1,22 @@
 # Arrival maps of the compact arrays
 
+# Load the ngspice runs of the arrays
+source [file join [file dirname [file normalize [info script]]] waveform.tcl]
+source [file join [file dirname [file normalize [info script]]] arraysim.tcl]
+
 namespace eval ::tewa::arrival {
-    variable usage "usage: tewa wave -image FILE -marker ROW,COL|FILE|border ?-sim spice|icarus? ?-out FILE.pbm?"
+    variable usage "usage: tewa wave -image FILE -marker ROW,COL|FILE|border ?-sim spice|icarus?\
+        ?-corner CORNER? ?-temp T? ?-out FILE.pbm?"
     variable sizes {8 16}
     variable cell acla_dyn_x1
     variable bench arrays/acla_array_tb.v
+    variable extracted {build extracted}
+    variable corner tt
 }
 
 proc ::tewa::arrival::run {args} {
     variable usage
-    set options [::tewa::options $usage {-image {} -marker {} -sim spice -out {}} $args]
+    set options [::tewa::options $usage {-image {} -marker {} -sim spice -corner {} -temp {} -out {}} $args]
     foreach key {-image -marker} {
         if {[dict get $options $key] eq {}} {
             return -code error "$key is missing; $usage"
@@ -37,25 +44,43 @@ proc ::tewa::arrival::run {args} {
     set image [::tewa::image::read $imageFile]
     set markers [::tewa::image::markers $spec $image]
     set size [size $image $imageFile]
-    if {$sim eq "spice"} {
-        return -code error "tewa wave -sim spice needs the extracted acla_array$size, which is not built yet\
-            (pending row command:tewa_wave); -sim icarus runs the Verilog models"
+    if {$sim eq "icarus"} {
+        foreach key {-corner -temp} {
+            if {[dict get $options $key] ne {}} {
+                return -code error "$key sets up ngspice, so it applies to -sim spice only; $usage"
+            }
+        }
+    } else {
+        set setup [spice_setup $size [dict get $options -corner] [dict get $options -temp]]
     }
 
     # Simulate in a run folder
     set work [::tewa::run_folder wave]
-    ::tewa::say "compiling acla_array$size for Icarus"
-    set compiled [compile $work $size]
-    ::tewa::say "running acla_array$size on [file tail $imageFile], marker $spec ([dict get $markers kind]),\
-        window [Ns [dict get $compiled window]] ns"
-    set result [simulate $compiled $work [dict get $markers u] [dict get $markers m]]
+    if {$sim eq "icarus"} {
+        ::tewa::say "compiling acla_array$size for Icarus"
+        set compiled [compile $work $size]
+        ::tewa::say "running acla_array$size on [file tail $imageFile], marker $spec ([dict get $markers kind]),\
+            window [Ns [dict get $compiled window]] ns"
+        set result [simulate $compiled $work [dict get $markers u] [dict get $markers m]]
+        set simulator Icarus
+        set flags "-sim icarus"
+    } else {
+        set written [::tewa::arraysim::header [file join $work header.spice] [dict get $setup corner] [dict get $setup temp]]
+        set simulator "ngspice at [dict get $setup corner] [dict get $setup temp] C"
+        ::tewa::say "running the extracted acla_array$size in $simulator on [file tail $imageFile], marker $spec\
+            ([dict get $markers kind]), window [::tewa::arraysim::window $size] ns"
+        set images [list [dict create name image u [dict get $markers u] m [dict get $markers m]]]
+        set result [lindex [::tewa::arraysim::run $work $size [dict get $setup netlist] [dict get $written file] \
+            [dict get $written vdd] $images tewa] 0]
+        set flags "-sim spice -corner [dict get $setup corner] -temp [dict get $setup temp]"
+    }
 
     # Write the map, the table and the plot, then publish them together
-    set title "acla_array$size, [file tail $imageFile], marker $spec (Icarus)"
-    set comment "Written by tewa wave, final Y of acla_array$size in Icarus for [file tail $imageFile], marker $spec"
+    set title "acla_array$size, [file tail $imageFile], marker $spec ($simulator)"
+    set comment "Written by tewa wave, final Y of acla_array$size in $simulator for [file tail $imageFile], marker $spec"
     ::tewa::image::write [file join $work y.pbm] [dict get $result y] -comment $comment
-    set command "tewa wave -image [::tewa::shown $imageFile] -marker $spec -sim icarus -out [::tewa::shown $out]"
-    write_table [file join $work arrival.txt] $result $markers $command
+    set command "tewa wave -image [::tewa::shown $imageFile] -marker $spec $flags -out [::tewa::shown $out]"
+    write_table [file join $work arrival.txt] $result $markers $command $simulator
     plot [file join $work plot] $result $image $markers $title
     set stem [file rootname $out]
     ::tewa::publish [file join $work y.pbm] $out
@@ -71,6 +96,30 @@ proc ::tewa::arrival::run {args} {
             and the last at [Ns [dict get $extremes last]] ns"
     }
     return $out
+}
+
+# Corner, temperature and netlist of an ngspice run, checked before it starts
+proc ::tewa::arrival::spice_setup {size cornerName temp} {
+    variable extracted
+    variable corner
+    if {$cornerName eq {}} {
+        set cornerName $corner
+    }
+    set found [::tewa::corner $cornerName]
+    if {$temp eq {}} {
+        set temp [dict get $found temp]
+    }
+    if {![string is double -strict $temp] || $temp < -55 || $temp > 175} {
+        return -code error "bad temperature '$temp' (a number of degrees C from -55 to 175)"
+    }
+    set netlist [::tewa::path {*}$extracted acla_array$size.spice]
+    if {![file isfile $netlist]} {
+        return -code error "wave: -sim spice needs the extracted netlist [::tewa::shown $netlist], which is missing;\
+            run make arrays to build it (-sim icarus runs the Verilog models)"
+    }
+    ::tewa::arraysim::check_netlist $netlist $size
+    ::tewa::pdk_root
+    return [dict create corner $cornerName temp [format %g $temp] netlist $netlist]
 }
 
 # The array size of a square image of 8 or 16 pixels a side
@@ -345,11 +394,11 @@ proc ::tewa::arrival::extremes {arrival} {
 }
 
 # Write the arrival table, one line a pixel
-proc ::tewa::arrival::write_table {file result markers command} {
+proc ::tewa::arrival::write_table {file result markers command {simulator Icarus}} {
     set arrival [dict get $result arrival]
     set size [llength $arrival]
     set extremes [extremes $arrival]
-    set lines [list "# Arrival times of acla_array$size in Icarus, written by tewa wave" "# command: $command"]
+    set lines [list "# Arrival times of acla_array$size in $simulator, written by tewa wave" "# command: $command"]
     if {[dict get $extremes count]} {
         lappend lines "# [dict get $extremes count] of [expr {$size * $size}] pixels fired, the last at\
             [Ns [dict get $extremes last]] ns (row [lindex [dict get $extremes lastPixel] 0],\
@@ -464,4 +513,71 @@ proc ::tewa::arrival::plot {folder result image markers title} {
     if {![file isfile [file join $folder arrival.png]]} {
         return -code error "wave: gnuplot wrote no [::tewa::shown [file join $folder arrival.png]]"
     }
+}
+
+# Read an arrival table that tewa wave wrote: a list of rows of arrival times in ns, {} where none
+proc ::tewa::arrival::read_table {file} {
+    if {![file isfile $file]} {
+        return -code error "wave: no arrival table $file"
+    }
+    set handle [open $file]
+    set lines [split [string trimright [read $handle] \n] \n]
+    close $handle
+    set rows {}
+    set header 0
+    set number 0
+    foreach line $lines {
+        incr number
+        if {[string match #* $line]} {
+            continue
+        }
+        if {!$header} {
+            if {$line ne "row column u m y arrival_ns"} {
+                return -code error "wave: $file:$number: expected the header 'row column u m y arrival_ns'"
+            }
+            set header 1
+            continue
+        }
+        set fields [regexp -all -inline {\S+} $line]
+        lassign $fields row col u m y time
+        if {[llength $fields] != 6 || ![string is integer -strict $row] || ![string is integer -strict $col]
+                || !($time eq "none" || [string is double -strict $time])} {
+            return -code error "wave: $file:$number: cannot read '$line'"
+        }
+        if {$row != [llength $rows] - ($col > 0) || $col != ($col > 0 ? [llength [lindex $rows end]] : 0)} {
+            return -code error "wave: $file:$number: pixel $row,$col is out of order"
+        }
+        if {$col == 0} {
+            lappend rows {}
+        }
+        lset rows end [concat [lindex $rows end] [list [expr {$time eq "none" ? {} : $time}]]]
+    }
+    if {!$header || ![llength $rows]} {
+        return -code error "wave: $file holds no arrival table"
+    }
+    foreach values $rows {
+        if {[llength $values] != [llength $rows]} {
+            return -code error "wave: $file is not square: [llength $rows] rows of [llength $values] pixels"
+        }
+    }
+    return $rows
+}
+
+# Compare two arrival tables at the pixel that fires last in the first; the pixel and both times
+proc ::tewa::arrival::compare_tables {first second} {
+    set a [read_table $first]
+    set b [read_table $second]
+    if {[llength $a] != [llength $b]} {
+        return -code error "wave: $first is [llength $a] x [llength $a] and $second is [llength $b] x [llength $b]"
+    }
+    set extremes [extremes $a]
+    if {[dict get $extremes count] == 0} {
+        return -code error "wave: no pixel fired in $first"
+    }
+    lassign [dict get $extremes lastPixel] row col
+    set other [lindex $b $row $col]
+    if {$other eq {}} {
+        return -code error "wave: pixel $row,$col fires at [dict get $extremes last] ns in $first and never in $second"
+    }
+    return [dict create row $row col $col first [dict get $extremes last] second $other]
 }

@@ -354,13 +354,13 @@ test arrays-icarus-run-1 {tewa wave runs one small image end to end and writes i
         [lindex $table 4] [lindex $table 24] [expr {[file size [file join $::arraysScratch wave small8.arrival.png]] > 0}]
 } -result {1 64 {0 0 1 1 1 0.228} {2 4 1 0 1 1.620} 1}
 
-test arrays-icarus-run-2 {tewa wave refuses a size other than 8 and 16, an unknown simulator and -sim spice} -body {
+test arrays-icarus-run-2 {tewa wave refuses a size other than 8 and 16, an unknown simulator and an unknown corner} -body {
     set small [::tewa::image::write [file join $::arraysScratch small8.pbm] [arraysImage [lrepeat 8 [lrepeat 8 1]]]]
     set odd [::tewa::image::write [file join $::arraysScratch odd.pbm] [arraysImage [lrepeat 5 [lrepeat 5 1]]]]
     set wide [::tewa::image::write [file join $::arraysScratch wide.pbm] [arraysImage [lrepeat 8 [lrepeat 16 1]]]]
     set report {}
     foreach arguments [list [list -image $odd -marker 0,0 -sim icarus] [list -image $wide -marker 0,0 -sim icarus] \
-            [list -image $small -marker 0,0 -sim verilator] [list -image $small -marker 0,0] \
+            [list -image $small -marker 0,0 -sim verilator] [list -image $small -marker 0,0 -corner nokit] \
             [list -image $small -marker 9,0 -sim icarus] [list -marker 0,0 -sim icarus] \
             [list -image $small -marker 0,0 -sim icarus -out [file join $::arraysScratch small8.png]]] {
         catch {::tewa::arrival::run {*}$arguments} message
@@ -370,10 +370,10 @@ test arrays-icarus-run-2 {tewa wave refuses a size other than 8 and 16, an unkno
 } -result {odd.pbm is 5 x 5; the arrays are 8 x 8 and 16 x 16
 wide.pbm is 16 x 8; the arrays are 8 x 8 and 16 x 16
 unknown simulator 'verilator' (-sim spice or -sim icarus)
-tewa wave -sim spice needs the extracted acla_array8, which is not built yet (pending row command:tewa_wave); -sim icarus runs the Verilog models
+unknown corner 'nokit' (the specification has tt, ss, ff, sf, fs)
 marker 9,0 lies outside the 8 x 8 image (rows 0 to 7, columns 0 to 7)
--image is missing; usage: tewa wave -image FILE -marker ROW,COL|FILE|border ?-sim spice|icarus? ?-out FILE.pbm?
--out small8.png must name a .pbm file; usage: tewa wave -image FILE -marker ROW,COL|FILE|border ?-sim spice|icarus? ?-out FILE.pbm?}
+-image is missing; usage: tewa wave -image FILE -marker ROW,COL|FILE|border ?-sim spice|icarus? ?-corner CORNER? ?-temp T? ?-out FILE.pbm?
+-out small8.png must name a .pbm file; usage: tewa wave -image FILE -marker ROW,COL|FILE|border ?-sim spice|icarus? ?-corner CORNER? ?-temp T? ?-out FILE.pbm?}
 
 test arrays-icarus-run-3 {no iverilog on PATH and a broken compiled bench are errors, not empty maps} -body {
     set path $::env(PATH)

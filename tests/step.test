@@ -164,5 +164,42 @@ test step-liberty-1 {the extracted line's step agrees with the Liberty arc withi
     return ok
 } -result ok
 
-file delete -force $stepScratch
+# Row of the extracted array
+
+source [file join $::tewa::root bench step_array.tcl]
+
+test step-array-1 {the row bench drives U of row 8 and M of its first cell only, and reads the row's Y} -body {
+    set nodes [::tewa::steparray::nodes]
+    set ports [::tewa::arrays::spice_ports 16]
+    set driven {}
+    foreach port $ports node $nodes {
+        if {$node in {U M} || [string match {y[0-9]*} $node]} {
+            lappend driven $port=$node
+        }
+    }
+    list [llength $nodes] [lrange $driven 0 1] [lsearch -all -inline $driven M_*] [lrange $driven end-1 end] \
+        [lrange $nodes end-3 end]
+} -result {772 {U_128=U U_129=U} M_128=M {Y_142=y14 Y_143=y15} {DIS PRE_N VDD 0}}
+
+test step-array-2 {the row's step is a quarter of the time from cell 2 to cell 6, (3.1 - 2.5) / 4 ns} -body {
+    set file [stepFile row.dat {2.5 3.1 4.9}]
+    set early [::tewa::step::figures $file 1.2 {{row 2 y2} {row 6 y6} {row 15 y15}} {row cardinal_ps}]
+    list [format %.1f [dict get $early cardinal_ps]] [dict get $early reached]
+} -result {150.0 1}
+
+test step-array-5 {a row that fires cell 6 before cell 2 is refused} -body {
+    set file [stepFile rowback.dat {3.1 2.5 4.9}]
+    ::tewa::step::figures $file 1.2 {{row 2 y2} {row 6 y6} {row 15 y15}} {row cardinal_ps}
+} -returnCodes error -match glob -result {step: the row line reached cell 6 at 2.5e-09 s, not after cell 2 at 3.1e-09 s}
+
+test step-array-3 {a row whose last cell never fires has reached 0} -body {
+    set file [stepFile rowshort.dat {2.5 3.1 {}}]
+    dict get [::tewa::step::figures $file 1.2 {{row 2 y2} {row 6 y6} {row 15 y15}} {row cardinal_ps}] reached
+} -result 0
+
+test step-array-4 {a line that does not give cells 2 and 6 is refused} -body {
+    set file [stepFile rowodd.dat {2.5 3.1 4.9}]
+    ::tewa::step::figures $file 1.2 {{row 1 y2} {row 6 y6} {row 15 y15}} {row cardinal_ps}
+} -returnCodes error -result {step: the row line must give cells 2, 6 and its last cell, not 1, 6, 15}
+
 cleanupTests

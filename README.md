@@ -87,7 +87,7 @@ array cells at tt 27 C.
 | area (µm²) | 25.40 | 25.40 | 30.85 | cell boundary; the kit Liberty's areas |
 | step in a line of eight (ps) | 136.9 | 265.4 | 199.3 | bench `step_delay` |
 | step over the kit line's | 0.687 | 1.331 | 1 | bench `step_delay` |
-| step along row 8 of the extracted acla_array16 (ps) | 163.0 | | | bench `step_array` |
+| step along row 8 of the extracted acla_array16 (ps) | 165.0 | | | bench `step_array` |
 | YW to Y at 96.6 ps and 23.4 fF (ps) | 232 | 413 | 343 | typical Liberty (kit: nor2_1 A to Y falling, then a21oi_1 A2 to Y rising) |
 | internal energy of a firing (fJ) | 3.3 | 6.5 | 6.6 | typical Liberty, YW to Y at the same point |
 | leakage (pW) | 63 | 55 | 355 | typical Liberty, mean over its states |
@@ -106,10 +106,13 @@ The drawn arrays carry more wiring than that estimate: a Y of acla_array16
 has about 6.8 fF of wiring beyond the cell's own (specification, Compact
 arrays). `signoff sim signoff/tewa.toml step_array --corner tt` fires row 8
 of the extracted acla_array16 from its first cell, with every other pixel's
-U low, and gives a step of 163.0 ps from cell 2 to cell 6. The line bench
-with 6.8 fF of wiring on each Y (`signoff sim signoff/tewa.toml step_delay
---corner tt --at cwire=6.8e-15`) gives 167.6 ps for acla_dyn_x1 and
-233.1 ps for the kit line, a ratio of 0.72.
+U low, and gives a step of 165.0 ps from cell 2 to cell 6. It runs with the
+solver options of `tewa wave`, which take 1.7 minutes where ngspice's
+defaults took 8.7 minutes and gave 163.0 ps. The line bench with 6.8 fF of
+wiring on each Y (`signoff sim signoff/tewa.toml step_delay --corner tt
+--at cwire=6.8e-15`) gives 167.6 ps for acla_dyn_x1 and 233.1 ps for the
+kit line, a ratio of 0.72. signoff's row `step_array_reach` requires the
+wave to reach the last cell of the row at every corner.
 acla_dir_x1 is slower than the kit pixel, because each
 neighbour pull-down is a series pair and its Mx has three fingers.
 
@@ -162,16 +165,16 @@ for example `bin/tewa retain -temps '{-40 27 125}'` or
 | `tewa array SIZE` | draws the compact array acla_array8 or acla_array16 of acla_dyn_x1, writes its GDS, LEF and schematic netlist into `build/arrays/`, and extracts it and matches it with the schematic (`build/extracted/`) |
 | `tewa retain ?-temps {-40 27 125}? ?-corners {tt ss}?` | runs the retention bench, writes `build/retain/retention.md` with a verdict for every figure against the specification's limit, and a plot of each waiting node against time for each corner and temperature; it fails when a figure misses its limit |
 | `tewa reference -image FILE -marker MARKER -out FILE.pbm` | iterates equation (1) on a PBM image and writes the final y map, and with `-marker border` also the filled image; prints the number of sweeps |
-| `tewa wave -image FILE -marker MARKER -sim icarus ?-out FILE.pbm?` | runs acla_array8 or acla_array16 (by the image's size) in Icarus with the cell's Verilog model and writes the final Y map, an arrival table in ns and a PNG of arrival times |
+| `tewa wave -image FILE -marker MARKER ?-corner C? ?-temp T? ?-out FILE.pbm?` | runs the extracted acla_array8 or acla_array16 (by the image's size) in ngspice at the corner and temperature given (tt at its own temperature by default), prints the simulated time as it goes, and writes the final Y map, an arrival table in ns and a PNG of arrival times |
+| `tewa wave -image FILE -marker MARKER -sim icarus ?-out FILE.pbm?` | the same with the cell's Verilog model in Icarus |
 
 A marker is `ROW,COL` (0-based, row 0 at the top), a marker PBM of the
 image's size, or `border`. With `border` the command fills holes: u is the
 complement of the image, every border pixel is a marker, and the filled
 image is the complement of the final y. `tewa build` also reports the n and
 p diffusion area on each dynamic node, and writes the table that
-`doc/spec.rst` includes. `tewa wave -sim spice`, the default, `tewa gamma`
-and `tewa die` are not built yet and stop with an error that names their
-pending row.
+`doc/spec.rst` includes. `tewa gamma` and `tewa die` are not built yet and
+stop with an error that names their pending row.
 
 ## Images and the arrays in Icarus
 
@@ -199,6 +202,43 @@ generators are committed. `make icarus` runs both arrays on every image and writ
 `doc/icarus.rst`, which compares each final map with the reference. A
 mismatch is listed there and printed as a line for the pending list; it
 does not stop the run.
+
+## The arrays in ngspice
+
+`tewa wave` and the bench `wave8` run the extracted compact arrays in
+ngspice with ideal sources on every U and M, on DIS and on PRE_N. Each image
+is one cycle: precharge until 0.4 ns, PRE_N rises at 0.4 ns, DIS falls at
+0.6 ns, and U and M rise at 0.8 ns. Arrivals count from 0.81 ns, the middle
+of that edge, and the window gives each pixel of the array 0.5 ns (32 ns for
+acla_array8, 128 ns for acla_array16). A pixel is high when its Y is above
+VDD/2 at the end of the window, and its arrival is its first rise past
+VDD/2, or none. A Y still between 10 % and 90 % of VDD at the end stops the
+run with an error. The twenty images of a corner run in one ngspice
+session, each from the precharged operating point. The arrays are fed from
+a top-level net that is not named VDD, because ngspice renames a net VDD
+inside a large subcircuit to `{vdd}` when the deck defines the parameter
+vdd, which leaves every cell unpowered.
+
+signoff runs `wave8` at tt 27 C and ss 125 C, and each corner must give the
+reference's final map on at least 19 of the 20 images (specification row
+`wave8`). To run it alone, use `tclsh bench/wave8.tcl -netlist
+build/extracted/acla_array8.spice -corner ss`. With the extracted array,
+such runs gave 20 of 20 at all five corners, in 130 to 200 s a corner.
+
+`make examples` runs `tewa wave -image tests/cases/holes16.pbm -marker
+border` on the extracted acla_array16 at tt 27 C and requires the same map
+as the reference and as Icarus. Its last pixel (row 7, column 7) fires at
+1.221 ns in ngspice and at 1.852 ns in Icarus. The ngspice arrival is 0.66
+times the Icarus one, because the Verilog model's specify delays are the
+typical Liberty's at a load of 23.4 fF, while a Y of the array drives four inputs
+and about 6.8 fF of wiring. The ngspice steps of about 157 ps agree with the
+165 ps of the bench `step_array`. For a hand check on the
+8 x 8 array, the last pixel of the spiral image (38 steps from its marker)
+fires at 2612 ps on the schematic at tt, against a hand sum of 2636 ps from
+the first delay and 38 steps of a line of eight cells loaded as in the
+array. On the extracted array it fires at 6047 ps, 13.5 % later than the
+same sum from the extracted line with 2.5 fF of wiring on each Y, because
+the drawn links carry more.
 
 Each run works in its own folder under `build/run` and moves its results
 into place only when the last step has passed, so a failed run leaves
