@@ -20,7 +20,7 @@ BUILT        := $(CELLS:%=build/stamp/%.built)
 LIBS         := $(foreach corner,$(CORNERS),$(CELLS:%=build/lib/$(corner)/%.lib))
 
 .PHONY: all views build arrays icarus frame char verilog verilog-from-new check signoff test \
-	retain interactive examples pending clean
+	retain interactive examples gamma pending clean
 
 all: views
 
@@ -111,6 +111,11 @@ examples: $(BUILT) arrays
 	cmp build/examples/reference.map build/examples/spice.map
 	tclsh scripts/arrivals.tcl build/examples/holes16_spice.arrival.txt build/examples/holes16_wave.arrival.txt
 
+# Gamma of the switched-RC reference and of the extracted cell, as the README runs them
+gamma: $(BUILT) arrays
+	$(TEWA) gamma -ref rc
+	$(TEWA) gamma -ref cell
+
 # Start Magic as the README does and give it one command on its input
 interactive: $(BUILT)
 	@test -f "$(MAGICRC)" || { echo "interactive: no Magic start-up file under PDK_ROOT"; exit 1; }
@@ -134,7 +139,7 @@ check:
 	[ $$status = 0 ] && { $(STAGE) characterisation-and-block $(MAKE) -j $(JOBS) char verilog block || status=1; }; \
 	[ $$status = 0 ] && { $(STAGE) signoff $(MAKE) signoff || status=1; }; \
 	$(STAGE) tests $(MAKE) test icarus || status=1; \
-	[ $$status = 0 ] && { $(STAGE) commands $(MAKE) retain interactive examples views || status=1; }; \
+	[ $$status = 0 ] && { $(STAGE) commands $(MAKE) retain interactive examples gamma views || status=1; }; \
 	$(MAKE) --no-print-directory pending; \
 	exit $$status
 

@@ -3,7 +3,7 @@
 namespace eval ::tewa {}
 set ::tewa::root [file dirname [file normalize [info script]]]
 
-foreach part {common waveform liberty areas retention build char verilog retain image reference wave arraysim} {
+foreach part {common waveform liberty areas retention build char verilog retain image reference wave arraysim gamma gammacell rcarray} {
     source [file join $::tewa::root tcl $part.tcl]
 }
 unset part
@@ -23,7 +23,8 @@ proc tewa {args} {
         retain  { return [::tewa::retain::run {*}$args] }
         reference { return [::tewa::reference::run {*}$args] }
         wave    { return [::tewa::arrival::run {*}$args] }
-        gamma - die {
+        gamma   { return [::tewa::gamma::run {*}$args] }
+        die {
             return -code error "tewa $command is not built yet (pending row command:tewa_$command)"
         }
         default {

@@ -16,7 +16,7 @@ An independent review of the TEWA plan found the faults below by working through
      - The retention bench held every input low. With U at 0 V, Mx has no source and Y cannot rise, and neighbour inputs held at 0 V break the loop through the neighbours, so a cell that fires within a microsecond once U is high and its neighbour inputs follow its own Y still lasts the whole window.
      - High
      - Each cell is held in evaluation with U high, M low, the enables on and every neighbour input tied to the cell's Y. A false trigger is x below VDD/2 or Y above VDD/2.
-     - The bench ``retention`` (signoff's spec rows ``retention_*``) and the unit tests ``retention-state-1`` to ``retention-state-3``, which check that the bench ties each cell's neighbour inputs to its own output. acla_dyn_x1 and acla_dir_x1 miss the limit at 125 C and stay pending with their figures (Retention, Sizing attempts).
+     - The bench ``retention`` (signoff's spec rows ``retention_*``) and the unit tests ``retention-state-1`` to ``retention-state-3``, which check that the bench ties each cell's neighbour inputs to its own output. Since the keeper change, acla_dyn_x1 and acla_dir_x1 hold through the 1 ms window at every corner and temperature (Retention).
    * - R2
      - At 125 C the ratio of pmos to nmos off current moves far more between the skewed corners sf and fs than between tt, ss and ff. A cell whose floating nodes are balanced at ff therefore fires on Y at sf and on x at fs.
      - High
@@ -36,7 +36,7 @@ An independent review of the TEWA plan found the faults below by working through
      - Rows flipped about the x axis bring Y of one row and Y of the next onto the same fixed Metal2 track, so the extracted array fails LVS. Metal at a cell's side also breaks the LEF rule for row cells.
      - High
      - Array pins are on Metal1 and no metal reaches a side. Y, YN and YS sit at distinct x positions, symmetric about the cell centre, and alternate rows of a compact array are rotated by 180 degrees so that each link joins Y to YN or YS. The array generator or the router draws the links.
-     - The lef check of ``signoff`` judges the pin layer and the sides, but not the pin positions. The unit tests ``pins-built-*`` compare the pin table of the specification with each built LEF and require the link columns to be at least 0.50 µm apart. LVS of the extracted acla_array8 against its generated schematic is pending (``array:acla_array8``).
+     - The lef check of ``signoff`` judges the pin layer and the sides, but not the pin positions. The unit tests ``pins-built-*`` compare the pin table of the specification with each built LEF and require the link columns to be at least 0.50 µm apart. signoff's lvs matches the extracted acla_array8 and acla_array16 with the schematics that ``arrays/schematic.tcl`` writes from the cell's, and the unit tests ``layout-*`` check the generator's tracks, the edge ties and the spacing of every net it draws.
    * - R6
      - A compact 16 x 16 macro would have to pass 768 U, M and Y nets across its edge, while Metal2 and Metal3 give about 448 tracks at an 11-site W_A. It would need 21 sites, which makes acla_dyn_x1 larger than the kit's static equivalent.
      - High
@@ -46,17 +46,17 @@ An independent review of the TEWA plan found the faults below by working through
      - A one-wide staircase feeds each cell from a single neighbour, so it reads gamma = 1 and p = 1 for any cell. From a centre marker the RC array gives 1.274 from centre to corner and 1.251 at radius 8, both outside 5 % of 1.333.
      - Medium
      - The RC array is read on flat fronts, which give 2.0 ns and 1.50 ns a step at the centre and gamma = 1.333. The cells are read on a three-wide staircase with gamma = T_C / (T_S - T_C), and a gamma outside 1 to 2 is an error.
-     - gamma_rc against an event model of the RC array, and unit tests of the p-norm at gamma 1, just under 2, 2 and outside the range (``tewa:spec:gamma_rc``, ``tewa:spec:gamma_cell``, pending).
+     - ``tewa gamma -ref rc``, which CI runs, compares the ngspice RC array with an event model of it and stops when a pixel or gamma differs by more than 1 % (1.3333 against 1.3319 at 33 x 33). The unit tests ``gamma-p-*`` take the p-norm at gamma 1, just under 2, 2 and outside the range, and ``rcarray-*`` check the event model against hand values. signoff cannot judge the row gamma_rc yet, because it refuses a bench that instantiates none of the library's cells (``tewa:spec:gamma_rc``, pending with that reason). The cell's gamma is the bench ``gamma_cell`` on a line and a three-wide staircase of the extracted acla_array16.
    * - R8
      - If U is still high when DIS rises, a fired cell conducts from U through Mx and Mdis to VSS for as long as the two overlap, a charge comparable with the node charge of equation (2).
      - Medium
      - U and M fall before DIS rises, and PRE_N falls only after DIS is high, with the reverse order at the end of precharge. prch_drv_x4 derives this order from one input, and the die gates U and M with the evaluation phase.
-     - The energy bench, which applies this order (``tewa:spec:energy_eq2``, pending), and the unit tests ``driver-extracted-*``, which run the extracted prch_drv_x4 at all five corners with equal and unequal loads of 50 fF and 300 fF and require DIS to rise before PRE_N falls and PRE_N to rise before DIS falls.
+     - The bench ``energy``, which applies this order, and the unit tests ``driver-extracted-*``, which run the extracted prch_drv_x4 at all five corners with equal and unequal loads of 50 fF and 300 fF and require DIS to rise before PRE_N falls and PRE_N to rise before DIS falls.
    * - R9
      - A kit buffer on U adds its own internal energy and input charge to every edge, a large share of what equation (2) gives for the cell. Capacitance taken at an operating point also undercounts Y, whose devices change state over the swing.
      - Medium
      - U, M, DIS and PRE_N come from ideal sources, and each source's charge is reported. Each node capacitance is the extracted wiring plus the device charge over a full-swing ramp of that node, in a separate run.
-     - The energy bench with ideal sources and the ramp run (``tewa:spec:energy_eq2``, pending), and a hand calculation of one node's capacitance to compare with the ramp run.
+     - The bench ``energy`` (row ``energy_eq2``) with ideal sources and the two-ramp capacitance runs. Y of one pixel reads 10.29 fF from the ramps, 10.60 fF from its AC admittance and about 11.3 fF from a hand sum of its wiring, junction, overlap and gate capacitance (Energy of a cycle, in the README).
    * - R10
      - Eight cells at three corners and 3 minutes each take 36 minutes on 2 cores. The 30 minutes of signoff come on top, before the builds, the block and the tests, which is past the 60 minutes that CI allows.
      - Medium
@@ -95,17 +95,69 @@ faults below.
      - Ramping Y with x at VDD (Mxn on), or x with Y at 0 V (keeper on), draws a charge that grows with the ramp's length, because the holder conducts. A single ramp therefore reads conduction as capacitance.
      - High
      - Each node is ramped over T and over 2T, and C V = 2 Q(T) − Q(2T), in which the conduction cancels. One node is checked against its AC admittance.
-     - The energy bench, pending (``tewa:spec:energy_eq2``), with a unit test in which a resistor across a node leaves its capacitance unchanged.
+     - The bench ``energy`` (row ``energy_eq2``), and the unit test ``energy-ramp-2``, in which a resistor across a 10 fF capacitor to either rail leaves the two-ramp result within 1 %, while a single ramp reads 25 or 5 fF.
    * - R14
      - The net charge of U hides the charge that Y returns to U when U falls first, and VDD's charge through the keeper while x falls. The two errors partly cancel, so a ratio within 25 % would not show agreement with equation (2).
      - Medium
      - Each source's energy is reported as the integral of V times I, and VDD's charge during evaluation as a separate crowbar term.
-     - The energy bench, pending (``tewa:spec:energy_eq2``).
+     - The bench ``energy`` prints each source's supply energy and its integral of V times I one by one, and the VDD charge from the markers to the fall of U and M as the crowbar term (41.6 fC at tt 27 C). Its ratio is the supply energy over equation (2), as the specification's row defines it.
    * - R15
      - A narrow foot shared by the pull-downs slows a cell fed by one neighbour and one fed by two alike, which flattens gamma and p.
      - Medium
      - Mu is 0.60 µm, the width of the four 0.15 µm pull-downs that it may carry at once.
-     - The gamma_cell bench, pending (``tewa:spec:gamma_cell``). The sizing study below gives the delays against the foot's width.
+     - The bench ``gamma_cell`` (row ``gamma_cell``) on a line and a three-wide staircase of the extracted acla_array16, with p against the foot's width below (Foot width and gamma).
+
+Foot width and gamma
+~~~~~~~~~~~~~~~~~~~~
+
+``tclsh scripts/foot_study.tcl`` runs the two images of the bench
+``gamma_cell`` on the schematic acla_array16 at tt 27 C with the foot Mu at
+four widths, and on the extracted array as drawn. The schematic has no
+wiring, so its steps are about 2.4 times shorter than the extracted ones.
+
+.. list-table::
+   :header-rows: 1
+
+   * - View
+     - Mu (µm)
+     - T_C (ps)
+     - T_S (ps)
+     - gamma
+     - p
+   * - schematic
+     - 0.3
+     - 81.19
+     - 144.23
+     - 1.288
+     - 1.58
+   * - schematic
+     - 0.6
+     - 68.22
+     - 117.44
+     - 1.386
+     - 1.89
+   * - schematic
+     - 1.0
+     - 63.51
+     - 107.74
+     - 1.436
+     - 2.09
+   * - schematic
+     - 1.5
+     - 61.35
+     - 103.45
+     - 1.458
+     - 2.19
+   * - extracted, as drawn
+     - 0.6
+     - 166.09
+     - 284.05
+     - 1.408
+     - 1.97
+
+A narrower foot flattens gamma, as R15 predicts. At the drawn 0.60 µm the
+extracted cell gives p between 1.84 and 2.17 at the five corners, close to
+the Euclidean norm, so the foot was not widened.
 
 Sizing of acla_dyn_x1
 ~~~~~~~~~~~~~~~~~~~~~

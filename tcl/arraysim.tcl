@@ -268,7 +268,7 @@ proc ::tewa::arraysim::simulate {folder count {label arraysim} {stop {}}} {
     set status [catch {close $pipe}]
 
     set text [::tewa::Content $log]
-    if {$status || [regexp -line {^\s*(Error|ERROR)\b.*$} $text line]} {
+    if {$status || [regexp -line {^\s*(Error|ERROR)\M.*$} $text line]} {
         return -code error "arraysim: ngspice failed (log [::tewa::shown $log]):\n[::tewa::tail_of $log 15]"
     }
     if {[regexp -nocase -line {(doAnalyses|timestep too small|singular matrix).*$} $text line]} {

@@ -360,7 +360,7 @@ proc ::tewa::char::simulate {folder {label {}}} {
     set handle [open $log]
     set text [read $handle]
     close $handle
-    if {$status || [regexp -line {^\s*(Error|ERROR)\b.*$} $text line]} {
+    if {$status || [regexp -line {^\s*(Error|ERROR)\M.*$} $text line]} {
         return -code error "ngspice failed (log [::tewa::shown $log]):\n[::tewa::tail_of $log 15]"
     }
     # A run that its stop condition ended reports a pause, which is expected

@@ -301,6 +301,18 @@ test char-simulate-1 {a deck that ngspice rejects fails the run} -body {
     ::tewa::char::simulate $folder
 } -returnCodes error -match glob -result {ngspice*}
 
+# ngspice prints an Error line for an alter of a device that does not exist and goes on to exit 0
+test char-simulate-2 {an Error line in a run that ends normally fails the run} -body {
+    set folder [file join $::charScratch charerror]
+    file delete -force $folder
+    file mkdir $folder
+    set handle [open [file join $folder deck.sp] w]
+    puts $handle "* deck with an error\nR1 a 0 1k\nV1 a 0 1\n.control\nop\nalter R9 = 1k\n.endc\n.end"
+    close $handle
+    list [catch {exec ngspice -b [file join $folder deck.sp] 2>@1} out] \
+        [catch {::tewa::char::simulate $folder} message] [string match {ngspice failed*} $message]
+} -result {0 1 1}
+
 test char-run-1 {an unknown cell is refused} -body {
     ::tewa::char::run nosuchcell -corner tt -temp 27
 } -returnCodes error -match glob -result {unknown cell 'nosuchcell'*}

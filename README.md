@@ -121,7 +121,7 @@ neighbour pull-down is a series pair and its Mx has three fingers.
 TEWA needs Magic, Netgen, xschem, ngspice, KLayout's Python module
 (`$PYTHON_EXE`), OpenSTA (`sta`), OpenROAD-flow-scripts (`$FLOW_HOME`),
 tclsh 8.6, gnuplot (Debian's `gnuplot-nox`, for the plots of
-`tewa retain`), Icarus Verilog and the IHP SG13G2 kit under `$PDK_ROOT`.
+`tewa retain`, `tewa wave` and `tewa gamma`), Icarus Verilog and the IHP SG13G2 kit under `$PDK_ROOT`.
 `.ci/run` installs gnuplot and Icarus Verilog from Debian's packages when
 they are missing.
 
@@ -167,14 +167,16 @@ for example `bin/tewa retain -temps '{-40 27 125}'` or
 | `tewa reference -image FILE -marker MARKER -out FILE.pbm` | iterates equation (1) on a PBM image and writes the final y map, and with `-marker border` also the filled image; prints the number of sweeps |
 | `tewa wave -image FILE -marker MARKER ?-corner C? ?-temp T? ?-out FILE.pbm?` | runs the extracted acla_array8 or acla_array16 (by the image's size) in ngspice at the corner and temperature given (tt at its own temperature by default), prints the simulated time as it goes, and writes the final Y map, an arrival table in ns and a PNG of arrival times |
 | `tewa wave -image FILE -marker MARKER -sim icarus ?-out FILE.pbm?` | the same with the cell's Verilog model in Icarus |
+| `tewa gamma -ref rc ?-array N?` | runs the switched-RC array of the second paper, N x N gates (N odd from 5 to 65, 33 by default), in ngspice and in an event model, prints the cardinal and diagonal steps, gamma and p, and writes `build/gamma/rcN.txt` and a contour plot `build/gamma/rcN.png` |
+| `tewa gamma -ref cell ?-corner C? ?-temp T?` | measures the line and staircase steps of the extracted acla_array16 in ngspice at the corner and temperature given (tt at its own temperature by default) and writes gamma and p to `build/gamma/cell_C_T.txt` |
 
 A marker is `ROW,COL` (0-based, row 0 at the top), a marker PBM of the
 image's size, or `border`. With `border` the command fills holes: u is the
 complement of the image, every border pixel is a marker, and the filled
 image is the complement of the final y. `tewa build` also reports the n and
 p diffusion area on each dynamic node, and writes the table that
-`doc/spec.rst` includes. `tewa gamma` and `tewa die` are not built yet and
-stop with an error that names their pending row.
+`doc/spec.rst` includes. `tewa die` is not built yet and stops with an
+error that names its pending row.
 
 ## Images and the arrays in Icarus
 
@@ -239,6 +241,105 @@ the first delay and 38 steps of a line of eight cells loaded as in the
 array. On the extracted array it fires at 6047 ps, 13.5 % later than the
 same sum from the extracted line with 2.5 fF of wiring on each Y, because
 the drawn links carry more.
+
+## Delay ratio and metric
+
+The switched-RC array models the gate of the second paper. Each gate
+discharges C_NOR through one 10 kOhm switch for each input (its marker and
+its four neighbours), and once C_NOR is below 0.5 V it charges C_P through a
+second switch. Both nodes have 144.27 fF, so each stage takes 1 ns.
+`tewa gamma -ref rc` runs three marker patterns. A column of markers gives
+the cardinal step, the full anti-diagonal gives the diagonal step, and a
+centre marker gives the contour plot. Each step is the mean step along the
+centre row, over up to four columns east of the centre, and gamma is the
+cardinal step over the diagonal step. An event model fires the same gates in
+time order from the exact RC solution, and the command stops when any pixel
+or gamma differs from ngspice by more than 1 %. At 33 x 33 ngspice gives
+2.0000 ns and 1.5000 ns, gamma 1.3333 and p 1.710, and the event model
+1.3319, in about 1.5 minutes. The plot draws a circle and a diamond through
+the same cardinal arrival, so that you can see where the contours lie
+between the Euclidean and the Manhattan norm. The bench deck
+`bench/gamma_rc.sp` is written by `tclsh bench/gamma_rc_deck.tcl` from
+`tcl/rcarray.tcl`, and a unit test checks that the committed deck matches
+its generator. signoff cannot run it yet, because it refuses a bench that
+instantiates none of the library's cells (`signoff/pending`).
+
+The bench `gamma_cell` measures gamma of acla_dyn_x1 on the extracted
+acla_array16, with two images in one ngspice session. In the line, U is high
+along row 8 and the marker is on its first cell. In the staircase, U is high
+on the three-wide band around the main diagonal and the marker is on pixel
+0,0, so each diagonal cell is fed by two neighbours at once. Every other
+pixel has U low and loads the measured cells through its inputs, so each
+measured cell drives four inputs as in an array. T_C and T_S are the mean
+steps along the line and along the diagonal, read between cells 4 and 11,
+gamma is T_C / (T_S − T_C), and p follows from equation (4) of the second
+paper. A gamma outside 1 to 2 stops the bench with an error. Each image
+starts in evaluation, from the operating point in which every keeper holds x
+high; U rises at 0.1 ns and the marker at 0.5 ns, and a Y that rises before
+the marker stops the run, because that is how an unpowered array shows.
+`tewa gamma -ref cell` runs the same measurement.
+
+| Corner | T_C (ps) | T_S (ps) | gamma | p |
+|---|---|---|---|---|
+| tt 27 C | 166.1 | 284.0 | 1.408 | 1.97 |
+| ss 125 C | 299.5 | 515.7 | 1.386 | 1.89 |
+| ff −40 C | 107.0 | 183.0 | 1.408 | 1.97 |
+| sf 125 C | 186.6 | 315.0 | 1.453 | 2.17 |
+| fs 125 C | 177.3 | 306.5 | 1.372 | 1.84 |
+
+The table comes from `tclsh bench/gamma_cell.tcl -netlist
+build/extracted/acla_array16.spice -corner C`, about 3 minutes a corner. At
+27 C gamma is 1.366 to 1.461 at all five corners. The line's step from cell
+2 to cell 6 is 165.8 ps, against 165.0 ps from the bench `step_array`, and
+on the extracted acla_array8 the same images give gamma 1.416. The contours
+of the cell lie close to the Euclidean norm (p = 2) at every corner, while
+the switched-RC gate with equal stages gives p = 1.71. `tclsh
+scripts/foot_study.tcl` repeats both images on the schematic array with
+other widths of the foot Mu (design review, R15).
+
+## Energy of a cycle
+
+The bench `energy` measures the energy of a full cycle of the extracted
+acla_array8 and compares it with equation (2) of the first paper. It runs
+holes8 with its border markers. The background fills from the border over
+35 pixels, five pixels of closed holes keep U high and stay low, and 24
+object pixels have U low, three of them under a marker, so every rule of
+the count is used. VDD (fed from a net named SUPPLY), every U and M, DIS and
+PRE_N are ideal sources. Two cycles run in the architecture's order and the
+second is measured, because the first also charges the floating foot nodes
+from their operating-point levels. The bench fails when a Y rises above a
+tenth of VDD before the markers, when the map before U falls differs from
+the reference, or when a cell does not end a cycle precharged.
+
+The energy of each source is VDD times the charge that its supply provides,
+as the specification's row `energy_eq2` defines it. For VDD that is its net
+charge. For U, M, DIS and PRE_N it is the charge delivered while the source
+rises or is high, which a CMOS driver draws from its rail, because charge
+that returns to a source while it falls goes to ground through the driver.
+The integral of V times I of every source is printed as well, one by one,
+and the VDD charge from the markers rising to U and M falling is printed
+as the crowbar term. The integrals leave out what the drivers dissipate, so
+their total is not compared with equation (2).
+
+Equation (2) sums C VDD² over the nodes that switch: the DIS and PRE_N nets
+whole, U where U is high, M under a marker, and x and Y where the pixel
+fires. Each capacitance comes from two ramps of the node's own source, over
+0.1 ns and 0.2 ns, with the other nodes held at their waiting levels, as
+C V = 2 Q(T) − Q(2T), which cancels the conduction of the keeper or Mxn. Y
+of pixel 6,2 is checked against its AC admittance and a hand sum.
+
+| Figure at tt 27 C | Value | Run |
+|---|---|---|
+| supply energy over equation (2) | 1.105 (1.084 to 1.120 at the five corners) | `tclsh bench/energy.tcl -netlist build/extracted/acla_array8.spice -corner C` |
+| integral of V times I over equation (2) | 0.641 | the same |
+| energy per cell | 21.6 fJ | the same |
+| crowbar charge from VDD | 41.6 fC | the same |
+| C of Y of pixel 6,2: two ramps, AC at rest, hand sum | 10.29, 10.60, about 11.3 fF | the same |
+
+The measured energy is above equation (2) mainly on VDD (330 fJ against
+181 fJ for x), because x is pulled to −0.36 V through Mx when U falls first
+and is recharged from there, and because of the keeper's crowbar current.
+The energy per cell misses the specification's stretch goal of 20 fJ.
 
 Each run works in its own folder under `build/run` and moves its results
 into place only when the last step has passed, so a failed run leaves
