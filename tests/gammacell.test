@@ -10,10 +10,10 @@ foreach part {common waveform arraysim gamma gammacell} {
 }
 set gammacellCases [file join $::tewa::root tests cases]
 
-# The cases are 5 x 5 arrays at 1.2 V. The line is row 2 and the staircase the band
-# around the diagonal, and both are read from cell 1 to cell 3. U starts to rise at
-# 0.1 ns and the marker crosses VDD/2 at 0.51 ns. The line's window ends at 2.51 ns,
-# the staircase's at 4.51 ns.
+# The cases are 5 x 5 arrays at 1.2 V, written by tests/make_gammacell_cases.tcl. The line
+# is row 2 and the staircase the band around the diagonal, and both are read from cell 1
+# to cell 3. U starts to rise at 0.1 ns and the marker crosses VDD/2 at 0.51 ns. The
+# line's window ends at 2.51 ns, the staircase's at 4.51 ns.
 proc gammacellCase {name} {
     return [file join $::gammacellCases gammacell_$name.dat]
 }
@@ -116,5 +116,25 @@ test gammacell-file-3 {a missing staircase file fails the figures, not only the 
 test gammacell-size-1 {an array too small for a line with read cells is refused} -body {
     ::tewa::gammacell::images 3
 } -returnCodes error -result {gammacell: bad array size '3' (a whole number of at least 4)}
+
+test gammacell-cases-1 {the committed cases are what their generator writes} -body {
+    set folder [file join $::tewa::root build tests gammacell cases]
+    file delete -force $folder
+    file mkdir $folder
+    exec [info nameofexecutable] [file join $::tewa::root tests make_gammacell_cases.tcl] $folder
+    set differ {}
+    foreach file [lsort [glob -directory $folder *.dat]] {
+        set handle [open $file]
+        set fresh [read $handle]
+        close $handle
+        set handle [open [file join $::gammacellCases [file tail $file]]]
+        set committed [read $handle]
+        close $handle
+        if {$fresh ne $committed} {
+            lappend differ [file tail $file]
+        }
+    }
+    list [llength [glob -directory $folder *.dat]] $differ
+} -result {12 {}}
 
 cleanupTests
