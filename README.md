@@ -205,6 +205,14 @@ generators are committed. `make icarus` runs both arrays on every image and writ
 mismatch is listed there and printed as a line for the pending list; it
 does not stop the run.
 
+Each run works in its own folder under `build/run` and moves its results
+into place only when the last step has passed, so a failed run leaves
+earlier results untouched. The newest failed folder of each kind is kept
+for its logs. An unknown cell, a corner that the specification lacks, a
+garbled layout file or a missing extracted netlist stops the command with a
+message that names the cause. A partial retention run (one corner, say)
+replaces only its own rows of the table and its own plots.
+
 ## The arrays in ngspice
 
 `tewa wave` and the bench `wave8` run the extracted compact arrays in
@@ -340,14 +348,6 @@ The measured energy is above equation (2) mainly on VDD (330 fJ against
 181 fJ for x), because x is pulled to −0.36 V through Mx when U falls first
 and is recharged from there, and because of the keeper's crowbar current.
 The energy per cell misses the specification's stretch goal of 20 fJ.
-
-Each run works in its own folder under `build/run` and moves its results
-into place only when the last step has passed, so a failed run leaves
-earlier results untouched. The newest failed folder of each kind is kept
-for its logs. An unknown cell, a corner that the specification lacks, a
-garbled layout file or a missing extracted netlist stops the command with a
-message that names the cause. A partial retention run (one corner, say)
-replaces only its own rows of the table and its own plots.
 
 ## Routed block
 
