@@ -1,5 +1,7 @@
 # Compact arrays in ngspice
 
+source [file join [file dirname [file dirname [file normalize [info script]]]] arrays schematic.tcl]
+
 namespace eval ::tewa::arraysim {
     variable sizes {8 16}
 
@@ -48,16 +50,9 @@ proc ::tewa::arraysim::cycle {size} {
     return [dict create start $start stop [expr {$start + [window $size]}]]
 }
 
-# Port list of acla_arrayN: U, M and Y of every pixel, then DIS, PRE_N, VDD and VSS
+# Port list of acla_arrayN, as the array's schematic generator writes it
 proc ::tewa::arraysim::ports {size} {
-    set count [expr {$size * $size}]
-    set ports {}
-    foreach name {U M Y} {
-        for {set pixel 0} {$pixel < $count} {incr pixel} {
-            lappend ports ${name}_$pixel
-        }
-    }
-    return [concat $ports {DIS PRE_N VDD VSS}]
+    return [::tewa::arrays::spice_ports $size]
 }
 
 # Check that a netlist defines acla_arrayN with the array's ports in order

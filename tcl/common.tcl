@@ -177,6 +177,38 @@ proc ::tewa::publish {source destination} {
     say "wrote [shown $destination]"
 }
 
+# Move the views of a run folder into place once every one exists, then drop the folder;
+# VIEWS pairs a file of the folder with its destination
+proc ::tewa::publish_views {folder views command} {
+    foreach {source destination} $views {
+        if {![file exists [file join $folder $source]]} {
+            return -code error "$command wrote no $source in [shown $folder]"
+        }
+    }
+    foreach {source destination} $views {
+        publish [file join $folder $source] $destination
+    }
+    file delete -force $folder
+}
+
+# Run a gnuplot SCRIPT in its own folder and check that it wrote PNG; PREFIX starts each
+# error message, and the script and the plot are named as SHOWN gives them
+proc ::tewa::gnuplot {script png {prefix {}} {shown {}}} {
+    if {$shown eq {}} {
+        set shown [list apply {{file} {return $file}}]
+    }
+    set here [pwd]
+    cd [file dirname $script]
+    set status [catch {exec gnuplot [file tail $script] 2>@1} message]
+    cd $here
+    if {$status} {
+        return -code error "${prefix}gnuplot failed on [{*}$shown $script]: $message"
+    }
+    if {![file isfile $png]} {
+        return -code error "${prefix}gnuplot wrote no [{*}$shown $png]"
+    }
+}
+
 proc ::tewa::Content {file} {
     set handle [open $file rb]
     set data [read $handle]

@@ -630,15 +630,6 @@ proc ::tewa::rcarray::plot {folder map title} {
     set handle [open [file join $folder contours.gp] w]
     puts $handle [join $lines \n]
     close $handle
-    set here [pwd]
-    cd $folder
-    set status [catch {exec gnuplot contours.gp 2>@1} message]
-    cd $here
-    if {$status} {
-        return -code error "rcarray: gnuplot failed on [::tewa::shown [file join $folder contours.gp]]: $message"
-    }
-    if {![file isfile [file join $folder contours.png]]} {
-        return -code error "rcarray: gnuplot wrote no [::tewa::shown [file join $folder contours.png]]"
-    }
+    ::tewa::gnuplot [file join $folder contours.gp] [file join $folder contours.png] "rcarray: " ::tewa::shown
     return [file join $folder contours.png]
 }

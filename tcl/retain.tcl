@@ -682,14 +682,5 @@ proc ::tewa::retain::plot {data png corner temp vdd} {
     set handle [open $script w]
     puts -nonewline $handle [plot_script $data $png $corner $temp $vdd]
     close $handle
-    set here [pwd]
-    cd [file dirname $png]
-    set status [catch {exec gnuplot [file tail $script] 2>@1} message]
-    cd $here
-    if {$status} {
-        return -code error "gnuplot failed on $script: $message"
-    }
-    if {![file isfile $png]} {
-        return -code error "gnuplot wrote no $png"
-    }
+    ::tewa::gnuplot $script $png
 }

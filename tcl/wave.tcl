@@ -503,16 +503,7 @@ proc ::tewa::arrival::plot {folder result image markers title} {
     set handle [open [file join $folder arrival.gp] w]
     puts $handle [join $lines \n]
     close $handle
-    set here [pwd]
-    cd $folder
-    set status [catch {exec gnuplot arrival.gp 2>@1} message]
-    cd $here
-    if {$status} {
-        return -code error "wave: gnuplot failed on [::tewa::shown [file join $folder arrival.gp]]: $message"
-    }
-    if {![file isfile [file join $folder arrival.png]]} {
-        return -code error "wave: gnuplot wrote no [::tewa::shown [file join $folder arrival.png]]"
-    }
+    ::tewa::gnuplot [file join $folder arrival.gp] [file join $folder arrival.png] "wave: " ::tewa::shown
 }
 
 # Read an arrival table that tewa wave wrote: a list of rows of arrival times in ns, {} where none
