@@ -1,6 +1,6 @@
 # TEWA views and checks
 
-CELLS   := acla_dyn_x1 prop_or_kp_x1 prch_drv_x4 acla_dir_x1
+CELLS   := acla_dyn_x1 prop_or_kp_x1 prch_drv_x4 acla_dir_x1 acla_dyn_x2 acla_ncb_x1 acla_pcb_x1
 CORNERS := tt ss ff
 TEMP_tt := 27
 TEMP_ss := 125

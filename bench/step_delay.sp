@@ -1,4 +1,4 @@
-* Step delay of lines of acla_dyn_x1, acla_dir_x1 and kit pixels
+* Step delay of lines of acla_dyn_x1, acla_dir_x1, acla_dyn_x2, the checkerboard pair and kit pixels
 VVDD VDD 0 {vdd}
 
 * precharge until 1 ns, U of the lines at 1.2 ns, the markers at 2 ns
@@ -6,6 +6,9 @@ VDIS DIS 0 PWL(0 {vdd} 1n {vdd} 1.05n 0)
 VPRE_N PRE_N 0 PWL(0 0 1n 0 1.05n {vdd})
 VU U 0 PWL(0 0 1.2n 0 1.25n {vdd})
 VM M 0 PWL(0 0 2n 0 2.05n {vdd})
+
+* U of the p-type checkerboard cells is active low
+VUN UN 0 PWL(0 {vdd} 1.2n {vdd} 1.25n 0)
 
 * wiring of one Y net, four links of the track plan
 .param cwire=2.5f
@@ -65,6 +68,54 @@ CR5 R5 0 {cwire}
 CR6 R6 0 {cwire}
 CR7 R7 0 {cwire}
 
+* the same line of acla_dyn_x2
+XD0 U M 0 D1 0 0 DIS PRE_N D0 VDD 0 acla_dyn_x2
+XD1 U 0 0 D2 D0 0 DIS PRE_N D1 VDD 0 acla_dyn_x2
+XD2 U 0 0 D3 D1 0 DIS PRE_N D2 VDD 0 acla_dyn_x2
+XD3 U 0 0 D4 D2 0 DIS PRE_N D3 VDD 0 acla_dyn_x2
+XD4 U 0 0 D5 D3 0 DIS PRE_N D4 VDD 0 acla_dyn_x2
+XD5 U 0 0 D6 D4 0 DIS PRE_N D5 VDD 0 acla_dyn_x2
+XD6 U 0 0 D7 D5 0 DIS PRE_N D6 VDD 0 acla_dyn_x2
+XD7 U 0 0 0 D6 0 DIS PRE_N D7 VDD 0 acla_dyn_x2
+XDI0 0 0 D0 D0 D1 D1 DIS PRE_N 0 VDD 0 acla_dyn_x2
+XDI1 0 0 D2 D2 D3 D3 DIS PRE_N 0 VDD 0 acla_dyn_x2
+XDI2 0 0 D4 D4 D5 D5 DIS PRE_N 0 VDD 0 acla_dyn_x2
+XDI3 0 0 D6 D6 D7 D7 DIS PRE_N 0 VDD 0 acla_dyn_x2
+CD0 D0 0 {cwire}
+CD1 D1 0 {cwire}
+CD2 D2 0 {cwire}
+CD3 D3 0 {cwire}
+CD4 D4 0 {cwire}
+CD5 D5 0 {cwire}
+CD6 D6 0 {cwire}
+CD7 D7 0 {cwire}
+
+* A checkerboard line, n-type cells at even places and p-type cells at odd ones.
+* The p-type cells take U, M and their neighbour inputs active low, so their
+* idle levels are VDD.
+XC0 U M 0 C1 0 0 PRE_N C0 VDD 0 acla_ncb_x1
+XC1 UN VDD VDD C2 C0 VDD DIS C1 VDD 0 acla_pcb_x1
+XC2 U 0 0 C3 C1 0 PRE_N C2 VDD 0 acla_ncb_x1
+XC3 UN VDD VDD C4 C2 VDD DIS C3 VDD 0 acla_pcb_x1
+XC4 U 0 0 C5 C3 0 PRE_N C4 VDD 0 acla_ncb_x1
+XC5 UN VDD VDD C6 C4 VDD DIS C5 VDD 0 acla_pcb_x1
+XC6 U 0 0 C7 C5 0 PRE_N C6 VDD 0 acla_ncb_x1
+XC7 UN VDD VDD VDD C6 VDD DIS C7 VDD 0 acla_pcb_x1
+
+* Idle cells of the other type with U off, two inputs on each Y
+XCI0 VDD VDD C0 C0 C2 C2 DIS CI0 VDD 0 acla_pcb_x1
+XCI1 VDD VDD C4 C4 C6 C6 DIS CI1 VDD 0 acla_pcb_x1
+XCI2 0 0 C1 C1 C3 C3 PRE_N CI2 VDD 0 acla_ncb_x1
+XCI3 0 0 C5 C5 C7 C7 PRE_N CI3 VDD 0 acla_ncb_x1
+CC0 C0 0 {cwire}
+CC1 C1 0 {cwire}
+CC2 C2 0 {cwire}
+CC3 C3 0 {cwire}
+CC4 C4 0 {cwire}
+CC5 C5 0 {cwire}
+CC6 C6 0 {cwire}
+CC7 C7 0 {cwire}
+
 * the same line built from kit pixels
 XKL0 U M 0 K1 0 0 K0 VDD 0 kit_pixel
 XKL1 U 0 0 K2 K0 0 K1 VDD 0 kit_pixel
@@ -105,6 +156,6 @@ CK7 K7 0 {cwire}
 set numdgt=8
 tran 5p 9n 0 5p
 * keep these columns in the order of the step table
-wrdata step.dat v(y2) v(y6) v(y7) v(r2) v(r6) v(r7) v(k2) v(k6) v(k7)
+wrdata step.dat v(y2) v(y6) v(y7) v(r2) v(r6) v(r7) v(d2) v(d6) v(d7) v(c2) v(c6) v(c7) v(k2) v(k6) v(k7)
 .endc
 .end

@@ -3,7 +3,9 @@
 module tewa_block #(
   parameter ROWS = 5,
   parameter COLUMNS = 4,
-  parameter LINE = 4
+  parameter LINE = 4,
+  parameter CHECKER_ROWS = 2,
+  parameter CHECKER_COLUMNS = 4
 ) (
   input  wire                         clock,
   input  wire                         reset_n,
@@ -14,14 +16,19 @@ module tewa_block #(
   output wire                         enable_out,
   output wire                         load_out,
   output wire [ROWS * COLUMNS - 1:0]  array_out,
-  output wire [LINE - 1:0]            line_out
+  output wire [LINE - 1:0]            line_out,
+  output wire [CHECKER_ROWS * CHECKER_COLUMNS - 1:0] checker_out
 );
 
   localparam PITCH = COLUMNS + 2;
   localparam CELLS = ROWS * COLUMNS;
-  localparam LOADS = 2 * CELLS + LINE;
+  localparam CHECKER_PITCH = CHECKER_COLUMNS + 2;
+  localparam CHECKER_CELLS = CHECKER_ROWS * CHECKER_COLUMNS;
+  localparam CHECKER_LOADS = 2 * CELLS + LINE;
+  localparam LOADS = CHECKER_LOADS + 2 * CHECKER_CELLS;
 
   genvar row, column, position;
+  genvar checker_row, checker_column;
 
   // Load chain
   wire [LOADS:0] load;
@@ -77,8 +84,14 @@ module tewa_block #(
         assign load[2 * INDEX + 1] = u;
         assign load[2 * INDEX + 2] = m;
 
-        if (row < 4) begin : dynamic
-          acla_dyn_x1 cell (
+        if (row < 3) begin : dynamic
+          acla_dyn_x1 pixel (
+            .U(u), .M(m),
+            .YN(y[HERE - PITCH]), .YE(y[HERE + 1]), .YW(y[HERE - 1]), .YS(y[HERE + PITCH]),
+            .DIS(array_discharge), .PRE_N(array_precharge_n), .Y(y[HERE])
+          );
+        end else if (row == 3) begin : doubled
+          acla_dyn_x2 pixel (
             .U(u), .M(m),
             .YN(y[HERE - PITCH]), .YE(y[HERE + 1]), .YW(y[HERE - 1]), .YS(y[HERE + PITCH]),
             .DIS(array_discharge), .PRE_N(array_precharge_n), .Y(y[HERE])
@@ -92,7 +105,7 @@ module tewa_block #(
             );
             assign enable[4 * column + k + 1] = c[k];
           end
-          acla_dir_x1 cell (
+          acla_dir_x1 pixel (
             .U(u), .M(m),
             .YN(y[HERE - PITCH]), .YE(y[HERE + 1]), .YW(y[HERE - 1]), .YS(y[HERE + PITCH]),
             .CN(c[0]), .CE(c[1]), .CW(c[2]), .CS(c[3]),
@@ -134,6 +147,61 @@ module tewa_block #(
       sg13g2_dfrbp_1 p_register (
         .CLK(clock), .RESET_B(reset_n), .D(p[position + 1]), .Q(line_out[position]), .Q_N()
       );
+    end
+  endgenerate
+
+  // Checkerboard patch. The n-type cells sit where the row and column sum is
+  // even, counted with the border. A p-type cell takes U and M from the inverted
+  // register outputs, and the border reads as idle to the cells beside it: 0 to
+  // an n-type cell, 1 to a p-type cell.
+  wire [(CHECKER_ROWS + 2) * CHECKER_PITCH - 1:0] z;
+
+  generate
+    for (checker_row = 0; checker_row < CHECKER_ROWS + 2; checker_row = checker_row + 1) begin : checker_border_row
+      for (checker_column = 0; checker_column < CHECKER_PITCH; checker_column = checker_column + 1) begin : checker_border_column
+        if (checker_row == 0 || checker_row == CHECKER_ROWS + 1 || checker_column == 0
+            || checker_column == CHECKER_PITCH - 1) begin : idle
+          assign z[checker_row * CHECKER_PITCH + checker_column] = (checker_row + checker_column) % 2 == 0;
+        end
+      end
+    end
+  endgenerate
+
+  generate
+    for (checker_row = 0; checker_row < CHECKER_ROWS; checker_row = checker_row + 1) begin : checker
+      for (checker_column = 0; checker_column < CHECKER_COLUMNS; checker_column = checker_column + 1) begin : checker_column_cells
+        localparam INDEX = checker_row * CHECKER_COLUMNS + checker_column;
+        localparam HERE = (checker_row + 1) * CHECKER_PITCH + checker_column + 1;
+        localparam LOAD = CHECKER_LOADS + 2 * INDEX;
+        wire u, u_n, m, m_n;
+
+        sg13g2_dfrbp_1 u_register (
+          .CLK(clock), .RESET_B(reset_n), .D(load[LOAD]), .Q(u), .Q_N(u_n)
+        );
+        sg13g2_dfrbp_1 m_register (
+          .CLK(clock), .RESET_B(reset_n), .D(u), .Q(m), .Q_N(m_n)
+        );
+        assign load[LOAD + 1] = u;
+        assign load[LOAD + 2] = m;
+
+        if ((checker_row + checker_column) % 2 == 0) begin : n_type
+          acla_ncb_x1 pixel (
+            .U(u), .M(m),
+            .YN(z[HERE - CHECKER_PITCH]), .YE(z[HERE + 1]), .YW(z[HERE - 1]), .YS(z[HERE + CHECKER_PITCH]),
+            .PRE_N(array_precharge_n), .Y(z[HERE])
+          );
+        end else begin : p_type
+          acla_pcb_x1 pixel (
+            .U(u_n), .M(m_n),
+            .YN(z[HERE - CHECKER_PITCH]), .YE(z[HERE + 1]), .YW(z[HERE - 1]), .YS(z[HERE + CHECKER_PITCH]),
+            .DIS(array_discharge), .Y(z[HERE])
+          );
+        end
+
+        sg13g2_dfrbp_1 y_register (
+          .CLK(clock), .RESET_B(reset_n), .D(z[HERE]), .Q(checker_out[INDEX]), .Q_N()
+        );
+      end
     end
   endgenerate
 

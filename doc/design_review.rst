@@ -90,7 +90,7 @@ faults below.
      - With its clocks on, acla_sync_x1 is the paper's cell, whose floating nodes the first drawn cells could not hold, and the checkerboard cells face the same balance on their evaluation nodes.
      - High
      - acla_sync_x1 takes the foot, the keeper and Mxn (14 devices, floorplanned in the specification), and each checkerboard cell a weak keeper on its evaluation node.
-     - The retention rows of acla_sync_x1 and of the checkerboard pair, pending until the cells are drawn (``tewa:spec:retention_acla_sync_x1``, ``tewa:spec:retention_acla_ncb_pcb``).
+     - The retention row of the checkerboard pair (``retention_acla_ncb_pcb``), which holds each cell's inputs on the other's output, and that of acla_sync_x1, pending until the cell is drawn (``tewa:spec:retention_acla_sync_x1``).
    * - R13
      - Ramping Y with x at VDD (Mxn on), or x with Y at 0 V (keeper on), draws a charge that grows with the ramp's length, because the holder conducts. A single ramp therefore reads conduction as capacitance.
      - High
@@ -251,6 +251,61 @@ Mdis had to grow because signoff's logic and arcs checks raise DIS while U
 and the pull-downs are still high. x then stays low, and Mx, fed from U,
 holds Y near 0.9 V against a 0.15 µm Mdis, where the Liberty function needs
 it within 10 % of VSS.
+
+Sizing of the checkerboard pair
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The pair was sized in a schematic-level study of a checkerboard line of
+eight cells, each Y loaded by its two line neighbours, two inputs of idle
+cells of the other type and 2.5 fF of wiring, beside the extracted line of
+acla_dyn_x1, at tt 27 C. Those ngspice decks were not kept in the project.
+Each cell's keeper fights its pull-down or pull-up until the inverter turns
+it off, so the keeper's strength against the firing path decided the step.
+All widths are in µm, the inverter devices 0.15 µm, and each keeper is one
+0.15 µm device or, where marked, two in series.
+
+.. list-table::
+   :header-rows: 1
+
+   * - p-type pull-ups / head
+     - n-type pull-downs / foot
+     - Keepers
+     - Mean step (ps)
+   * - 0.30 / 1.2
+     - 0.15 / 0.6
+     - one device each
+     - p-type Y stuck at 0.2 V
+   * - 0.30 / 1.2
+     - 0.15 / 0.6
+     - series nmos, one pmos
+     - 309
+   * - 0.60 / 2.4
+     - 0.30 / 1.2
+     - series nmos, one pmos
+     - 145
+   * - 0.60 / 2.4
+     - 0.30 / 1.2
+     - series in both
+     - 132
+
+One nmos keeper of 0.15 µm held the p-type Y at 0.2 V against a 0.30 µm
+pull-up, because the nmos carries about twice the current of a pmos of its
+width, so both keepers are two devices in series and each cell has eleven
+devices, one more than the plan's estimate. The drawn pair steps in 162.0 ps
+on its extracted netlists (``signoff sim signoff/tewa.toml step_delay
+--corner tt --at temp=27``), against 136.9 ps for acla_dyn_x1 and 199.3 ps
+for the kit line, so the paper's single gate a step does not make the pair
+faster here. The n-type Y drives four pmos gates of 0.60 µm, and each firing
+waits for the inverter to release the keeper.
+
+The same study showed that the precharge cannot win against a firing cell.
+With U and M active during precharge, Y settles between the rails (up to
+0.19 VDD on the n-type cell and 0.75 VDD on the p-type cell at sf 125 C),
+where the Liberty function needs it within 10 % of a rail. A 0.15 µm Mpre or
+Mdis keeps the load on Y small, so the pair keeps them narrow and requires U
+and M to wait during precharge, as the cycle of acla_dyn_x1 already does.
+signoff's ``legal`` setting says so for each cell, and the Verilog models
+give an unknown Y in that state.
 
 Equations (1) and (2) are those of *An Asynchronous Cellular Logic Network for Trigger-Wave Image Processing on Fine-Grain Massively Parallel Arrays* (Sections I and III). Gamma and the p-norm follow equation (4) of *Trigger-Wave Propagation in Arbitrary Metrics in Asynchronous Cellular Logic Arrays* (Section III).
 

@@ -254,6 +254,107 @@ left edge.
      - 1.99
      - 4.73
 
+acla_dyn_x2, acla_ncb_x1 and acla_pcb_x1 place every pin that they share
+with acla_dyn_x1 at its x position. acla_dyn_x2 and acla_ncb_x1 also keep
+its pin rectangles, while acla_pcb_x1, whose pull-up gates sit in the pmos
+band, moves U, M, YS, DIS and Y to other heights.
+
+.. list-table:: Array pin positions of acla_dyn_x2
+   :header-rows: 1
+
+   * - Pin
+     - x (µm)
+     - Mirror image, W_A − x (µm)
+   * - YN
+     - 2.64
+     - 4.08
+   * - YS
+     - 4.08
+     - 2.64
+   * - Y
+     - 6.24
+     - 0.48
+   * - YW
+     - 1.94
+     - 4.78
+   * - YE
+     - 3.44
+     - 3.28
+   * - M
+     - 3.14
+     - 3.58
+   * - U
+     - 4.75
+     - 1.97
+   * - DIS
+     - 5.23
+     - 1.49
+   * - PRE_N
+     - 1.36
+     - 5.36
+
+.. list-table:: Array pin positions of acla_ncb_x1
+   :header-rows: 1
+
+   * - Pin
+     - x (µm)
+     - Mirror image, W_A − x (µm)
+   * - YN
+     - 2.64
+     - 4.08
+   * - YS
+     - 4.08
+     - 2.64
+   * - Y
+     - 6.24
+     - 0.48
+   * - YW
+     - 1.94
+     - 4.78
+   * - YE
+     - 3.44
+     - 3.28
+   * - M
+     - 3.14
+     - 3.58
+   * - U
+     - 4.75
+     - 1.97
+   * - PRE_N
+     - 1.36
+     - 5.36
+
+.. list-table:: Array pin positions of acla_pcb_x1
+   :header-rows: 1
+
+   * - Pin
+     - x (µm)
+     - Mirror image, W_A − x (µm)
+   * - YN
+     - 2.64
+     - 4.08
+   * - YS
+     - 4.08
+     - 2.64
+   * - Y
+     - 6.24
+     - 0.48
+   * - YW
+     - 1.94
+     - 4.78
+   * - YE
+     - 3.44
+     - 3.28
+   * - M
+     - 3.14
+     - 3.58
+   * - U
+     - 4.75
+     - 1.97
+   * - DIS
+     - 5.23
+     - 1.49
+
 YN and YS mirror each other about the cell centre (3.36 µm), and Y and its
 mirror image are two further columns, at least 0.50 µm from each other and
 from YN and YS. ``tests/pins.test`` compares these tables with the built LEF
@@ -384,6 +485,45 @@ band holds \|x\| Mpre \|VDD\| Mk1 · Mk2 \|x\| from 2.05 µm to 3.80 µm and Mx 
 0.15 µm fingers (\|Y\| x \|U\| x \|Y\| x \|U\| x \|Y\|) from 4.01 µm to
 6.59 µm, with the gate of Mxn continued into the fourth finger.
 
+Floorplans of acla_dyn_x2 and the checkerboard pair
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+acla_dyn_x2 needs two nmos strips, with a diffusion break of 0.21 µm
+between them, and a gate 0.11 µm from each contact of its wider devices
+(the kit's minimum) where acla_dyn_x1 keeps 0.14 µm:
+
+    \|foot\| Mu \|VSS\| Mu \|foot\| MW \|x\| MN \|foot\| Mm \|x\| ME \|foot\| MS \|x\|
+
+from 0.12 µm to 3.99 µm, and
+
+    \|VSS\| Mdis \|Y\| Mdis \|VSS\| Mdis \|Y\| Mxn \|VSS\|
+
+from 4.20 µm to 6.60 µm. Mu is two fingers of 0.60 µm, each pull-down
+0.30 µm, and Mdis three fingers of 0.80 µm. The pmos band holds \|VDD\| Mpre
+\|x\| Mk2 · Mk1 \|VDD\| from 1.63 µm to 3.32 µm and Mx as two 0.60 µm fingers
+(\|U\| x \|Y\| x \|U\|) from 4.97 µm to 6.29 µm. U reaches the foot at the
+left end on a poly line about 4.4 µm long, and the gate of Mxn joins the x
+contact through poly.
+
+acla_ncb_x1 has the pull-down strip of acla_dyn_x1, with the pull-down gates
+at the same places, and the foot as two fingers of 0.60 µm:
+
+    \|Y\| MW \|foot\| MN \|Y\| Mm \|foot\| ME \|Y\| MS \|foot\| Mu \|VSS\| Mu \|foot\|
+
+from 1.50 µm to 5.79 µm, with the inverter's nmos (\|hold\| Mhn \|VSS\|) on a
+strip of its own from 0.19 µm to 1.06 µm. The pmos band holds \|hold\| Mhp
+\|VDD\| Mk1 · Mk2 \|Y\| Mpre \|VDD\| from 0.19 µm to 2.51 µm.
+
+acla_pcb_x1 has its pull-up network in the pmos band:
+
+    \|head\| Mu \|VDD\| Mu \|head\| MW \|Y\| MN \|head\| Mm \|Y\| ME \|head\| MS \|Y\|
+
+from 0.60 µm to 4.47 µm, with Mu as two fingers of 1.20 µm and each pull-up
+0.60 µm, and \|hold\| Mhp \|VDD\| from 5.74 µm to 6.61 µm. The nmos strip
+holds \|VSS\| Mdis \|Y\| Mk2 · Mk1 \|VSS\| Mhn \|hold\| from 4.29 µm to
+6.61 µm. The gate of the keeper crosses Y on poly, because Y's wire to its pin
+divides the cell.
+
 Floorplan of acla_sync_x1
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
@@ -395,6 +535,61 @@ Mc1 and Mc2 (gates CLK1 and CLK2), which make dynamic latches. Taken as two
 6.0 µm with a diffusion break. That is less than the 6.10 µm of acla_dir_x1,
 so acla_dir_x1 sets W_A. If the switches are drawn as pmos, they go into the
 pmos band, which has more than 2 µm free between the keeper and Mx.
+
+Checkerboard pair
+~~~~~~~~~~~~~~~~~
+
+acla_ncb_x1 and acla_pcb_x1 are the complementary cells of the first
+paper's checkerboard (Section III, Fig. 5). They alternate like the squares
+of a checkerboard, so that every n-type cell has four p-type neighbours and
+the reverse. Each cell has one evaluation node, its output Y, and a wave
+step is one gate. An n-type cell's Y is precharged high and falls once a
+p-type neighbour's Y has risen, and a p-type cell's Y is cleared low and
+rises once an n-type neighbour's Y has fallen. The image and the marker are
+inverted on the p-type squares, as in the paper, and the final map of the
+n-type squares is the complement of their Y.
+
+.. list-table:: Ports and levels of the checkerboard pair
+   :header-rows: 1
+
+   * - Port
+     - acla_ncb_x1
+     - acla_pcb_x1
+   * - U
+     - high on an object pixel
+     - low on an object pixel
+   * - M
+     - high marks the pixel
+     - low marks the pixel
+   * - YN, YE, YW, YS
+     - high once that p-type neighbour has fired
+     - low once that n-type neighbour has fired
+   * - PRE_N or DIS
+     - PRE_N, low during precharge
+     - DIS, high during precharge
+   * - Y
+     - high while waiting, low once fired
+     - low while waiting, high once fired
+   * - Waiting level of the inputs
+     - U, M and YN to YS low
+     - U, M and YN to YS high
+
+An input that has no neighbour, at the edge of an array, is tied to its
+cell's waiting level: VSS on an n-type cell and VDD on a p-type cell. U and M
+must be at their waiting levels during precharge, as in acla_dyn_x1's cycle.
+A pull-down or pull-up that conducts against the 0.15 µm Mpre or Mdis leaves
+Y between the rails, so the Verilog models give an unknown Y in that state
+and signoff's ``legal`` setting excludes it. With U waiting during precharge, the precharge pin adds
+nothing to the Liberty function of either cell.
+
+acla_ncb_x1 pulls Y down through Mm, MN, ME, MW and MS (0.30 µm each) and
+the foot Mu (1.20 µm, gate U), and precharges it with Mpre (0.15 µm, gate
+PRE_N). acla_pcb_x1 pulls Y up through five pmos of 0.60 µm and the head Mu
+(2.40 µm, gate U), and clears it with Mdis (0.15 µm, gate DIS). In each cell
+an inverter of two 0.15 µm devices drives the node hold, and a weak keeper
+of two series 0.15 µm devices, Mk1 and Mk2 with their gates on hold, holds Y
+at its waiting level: pmos to VDD in the n-type cell and nmos to VSS in the
+p-type cell. Each cell has eleven devices.
 
 Driving U
 ---------
@@ -423,14 +618,22 @@ layout: ``tewa build`` extracts the cell in Magic, selects each node's net and
 sums the area of its n and p diffusion tiles, each region counted once. The
 first paper argues (Section III) that the p diffusion on x and the n
 diffusion on Y should outweigh the other kind, so that junction leakage and
-photocurrent pull x up and Y down. Both array cells keep that sense. On x the
-p diffusion exceeds the n diffusion of the pull-downs by 25 % in acla_dyn_x1
-and 21 % in acla_dir_x1, because the contacted diffusion on x of the keeper
-or of Mpre is drawn larger than the device needs. On Y the n diffusion of
-Mdis exceeds the p diffusion of Mx by 62 % in acla_dir_x1 but only by 4 % in
-acla_dyn_x1, whose Mx has four fingers. The keeper and Mxn hold both nodes in
-any case, so this balance is a second defence, not the one that the
-retention limit rests on. On NOR of prop_or_kp_x1 the n diffusion is larger,
-which the keeper M8 overrides.
+photocurrent pull x up and Y down. acla_dyn_x1 and acla_dir_x1 keep that
+sense. On x the p diffusion exceeds the n diffusion of the pull-downs by 25 %
+in acla_dyn_x1 and 21 % in acla_dir_x1, because the contacted diffusion on x
+of the keeper or of Mpre is drawn larger than the device needs. On Y the n
+diffusion of Mdis exceeds the p diffusion of Mx by 62 % in acla_dir_x1 but
+only by 4 % in acla_dyn_x1, whose Mx has four fingers. The keeper and Mxn
+hold both nodes in any case, so this balance is a second defence, not the one
+that the retention limit rests on.
+
+The cells of the second order do not keep that sense on every node, because
+their wider pull-downs and pull-ups bring more diffusion than the narrow
+precharge devices. On x of acla_dyn_x2 and on Y of acla_ncb_x1 (both
+precharged high) the n diffusion is about three times the p diffusion, and
+on Y of acla_pcb_x1 (cleared low) the p diffusion is six times the n
+diffusion. Each of these nodes is held by a keeper that conducts while it
+waits, so its retention rests on the keeper alone. On NOR of prop_or_kp_x1
+the n diffusion is larger, which the keeper M8 overrides.
 
 .. include:: areas.rst

@@ -13,7 +13,7 @@ proc ::tewa::retain::run {args} {
     set temps [dict get $options temps]
     set command [dict get $options command]
     cd [::tewa::path]
-    netlists [::tewa::path] [::tewa::retention::cells]
+    netlists [::tewa::path] [::tewa::retention::library_cells]
     set limits [limits [::tewa::path signoff tewa.limits.toml]]
     set work [::tewa::run_folder retain]
     file mkdir [file join $work figures]

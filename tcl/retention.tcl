@@ -5,7 +5,8 @@ namespace eval ::tewa::retention {
     variable start 1.05e-9
     variable window 1e-3
 
-    # Waiting nodes of the bench, in the column order of its wrdata line
+    # Waiting nodes of the bench, in the column order of its wrdata line. The
+    # checkerboard pair is held as one, under its figure acla_ncb_pcb.
     variable nodes {
         {acla_dyn_x1 xdyn.x fall}
         {acla_dyn_x1 yd rise}
@@ -13,10 +14,29 @@ namespace eval ::tewa::retention {
         {acla_dir_x1 yr rise}
         {prop_or_kp_x1 xkp.nor fall}
         {prop_or_kp_x1 pk rise}
+        {acla_dyn_x2 xdx2.x fall}
+        {acla_dyn_x2 yd2 rise}
+        {acla_ncb_pcb yn fall}
+        {acla_ncb_pcb yp rise}
     }
+
+    # Cells behind a figure that is not named after one cell
+    variable members {acla_ncb_pcb {acla_ncb_x1 acla_pcb_x1}}
 }
 
-# Cells of the node table, in table order
+# Library cells that the bench instantiates, in table order
+proc ::tewa::retention::library_cells {} {
+    variable members
+    set result {}
+    foreach name [cells] {
+        foreach cell [expr {[dict exists $members $name] ? [dict get $members $name] : [list $name]}] {
+            lappend result $cell
+        }
+    }
+    return $result
+}
+
+# Figures of the node table, one a cell or pair, in table order
 proc ::tewa::retention::cells {} {
     variable nodes
     set cells {}
@@ -30,8 +50,9 @@ proc ::tewa::retention::cells {} {
 }
 
 # Time from the end of precharge to the first false trigger of each cell, in us.
-# NODES is a list of {cell signal edge}: a falling x or NOR, or a rising Y or P,
-# past half the supply. A cell that holds through the window reports the window.
+# NODES is a list of {figure signal edge}: a falling x, NOR or n-type Y, or a
+# rising Y or P, past half the supply. A figure that holds through the window
+# reports the window, and a pair reports the earlier trigger of its two cells.
 proc ::tewa::retention::times {file nodes vdd} {
     variable start
     variable window
@@ -81,9 +102,10 @@ proc ::tewa::retention::times {file nodes vdd} {
         dict lappend crossings $cell $when
     }
 
-    # An evaluation node (x or NOR) that never precharged is a trigger at the end of
-    # precharge only when its cell's output then rises; anything else is a broken run,
-    # because a missing crossing would read as a held cell
+    # A falling node (x, NOR or the n-type Y of the pair) that never precharged is a
+    # trigger at the end of precharge only when a rising node of its figure then
+    # crosses; anything else is a broken run, because a missing crossing would read
+    # as a held cell
     set triggered {}
     foreach entry $unprecharged {
         lassign $entry cell signal edge level side

@@ -115,7 +115,7 @@ test pins-12 {a garbled LEF rectangle is an error} -body {
 } -returnCodes error -match glob -result {*bad.lef:*: cannot read 'RECT 1.58o*}
 
 # Built cells against the specification
-foreach cell {acla_dyn_x1 acla_dir_x1} {
+foreach cell {acla_dyn_x1 acla_dir_x1 acla_dyn_x2 acla_ncb_x1 acla_pcb_x1} {
     test pins-built-$cell "the built LEF of $cell has the pin positions of the specification" -body {
         set lef [file join $::tewa::root build lef $cell.lef]
         if {![file exists $lef]} {

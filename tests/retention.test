@@ -193,9 +193,29 @@ test retention-table-2 {every cell of the table has one falling and one rising n
             expr {[lindex $node 0] eq $cell ? [lindex $node 2] : [continue]}
         }]]
     }
-} -result {{acla_dyn_x1 {fall rise}} {acla_dir_x1 {fall rise}} {prop_or_kp_x1 {fall rise}}}
+} -result {{acla_dyn_x1 {fall rise}} {acla_dir_x1 {fall rise}} {prop_or_kp_x1 {fall rise}} {acla_dyn_x2 {fall rise}} {acla_ncb_pcb {fall rise}}}
 
-# Write the bench's six columns: every falling node crosses 0.6 V downward and
+test retention-table-3 {the bench instantiates exactly the library cells of the table, in order} -body {
+    set deck [retentionRead [file join $::tewa::root bench retention.sp]]
+    set instances [lmap {line cell} [regexp -all -inline -line {^X\S+\s.*\s(\S+)\s*$} $deck] {set cell}]
+    expr {$instances eq [::tewa::retention::library_cells] ? "match" : "bench $instances"}
+} -result match
+
+test retention-cells-1 {the pair's figure stands for both its cells, and every other figure for its own cell} -body {
+    list [::tewa::retention::cells] [::tewa::retention::library_cells]
+} -result {{acla_dyn_x1 acla_dir_x1 prop_or_kp_x1 acla_dyn_x2 acla_ncb_pcb} {acla_dyn_x1 acla_dir_x1 prop_or_kp_x1 acla_dyn_x2 acla_ncb_x1 acla_pcb_x1}}
+
+test retention-cells-2 {the pair's cells take the place of its figure, and table order is kept} -setup {
+    set savedNodes $::tewa::retention::nodes
+    set ::tewa::retention::nodes {{acla_dyn_x2 xdx2.x fall} {acla_ncb_pcb yn fall} {acla_dyn_x1 yd rise}
+        {acla_ncb_pcb yp rise} {acla_dyn_x2 yd2 rise} {acla_dyn_x1 xdyn.x fall}}
+} -body {
+    list [::tewa::retention::cells] [::tewa::retention::library_cells]
+} -cleanup {
+    set ::tewa::retention::nodes $savedNodes
+} -result {{acla_dyn_x2 acla_ncb_pcb acla_dyn_x1} {acla_dyn_x2 acla_ncb_x1 acla_pcb_x1 acla_dyn_x1}}
+
+# Write the bench's columns: every falling node crosses 0.6 V downward and
 # every rising node upward at its time (s), in the order of the node table
 proc retentionBench {folder crossings} {
     set step 1e-7
@@ -238,7 +258,7 @@ proc retentionPost {folder {vdd 1.2}} {
     return [list $code $output]
 }
 
-set retentionCrossings {20e-6 30e-6 40e-6 50e-6 60e-6 70e-6}
+set retentionCrossings {20e-6 30e-6 40e-6 50e-6 60e-6 70e-6 80e-6 90e-6 100e-6 110e-6}
 
 test retention-post-1 {the post script prints the figure of every cell} -body {
     set folder [file join $retentionScratch post-1]
@@ -246,7 +266,28 @@ test retention-post-1 {the post script prints the figure of every cell} -body {
     retentionPost $folder
 } -result {0 {acla_dyn_x1_us = 20
 acla_dir_x1_us = 40
-prop_or_kp_x1_us = 60}}
+prop_or_kp_x1_us = 60
+acla_dyn_x2_us = 80
+acla_ncb_pcb_us = 100}}
+
+# Give the pair's figure from the post script, with yn and yp crossing at given times (s)
+proc retentionPair {name yn yp} {
+    set folder [file join $::retentionScratch $name]
+    retentionBench $folder [lreplace $::retentionCrossings end-1 end $yn $yp]
+    lassign [retentionPost $folder] code output
+    if {$code != 0 || ![regexp -line {^acla_ncb_pcb_us = (.*)$} $output -> figure]} {
+        error "post script gave no figure for the pair: $output"
+    }
+    return $figure
+}
+
+test retention-pair-1 {yn of the n-type cell falling before yp rises sets the pair's figure} -body {
+    retentionPair pair-1 30e-6 80e-6
+} -result 30
+
+test retention-pair-2 {yp of the p-type cell rising before yn falls sets the pair's figure} -body {
+    retentionPair pair-2 90e-6 45e-6
+} -result 45
 
 test retention-post-2 {the post script fails on a waveform with a column missing} -body {
     set folder [file join $retentionScratch post-2]
@@ -256,7 +297,7 @@ test retention-post-2 {the post script fails on a waveform with a column missing
     }]
     retentionWrite [file join $folder retention.dat] [join $lines \n]\n
     retentionPost $folder
-} -match glob -result {1 {retention: wave read: */post-2/retention.dat line 1 has 10 columns, expected 12 for signals xdyn.x yd xdir.x yr xkp.nor pk}}
+} -match glob -result {1 {retention: wave read: */post-2/retention.dat line 1 has 18 columns, expected 20 for signals xdyn.x yd xdir.x yr xkp.nor pk xdx2.x yd2 yn yp}}
 
 test retention-post-3 {the post script fails when x and Y of acla_dyn_x1 are exchanged, naming x} -body {
     set folder [file join $retentionScratch post-3]
@@ -281,23 +322,31 @@ test retention-post-5 {the post script fails without SIGNOFF_VDD} -body {
     retentionPost $folder {}
 } -result {1 {retention: SIGNOFF_VDD is not set}}
 
+# Resistor of each stand-in node, in the order of the node table
+set retentionResistors {r_dyn_x r_dyn_y r_dir_x r_dir_y r_kp_x r_kp_y r_dx2_x r_dx2_y r_ncb_y r_pcb_y}
+
 # Run the bench on stand-in cells whose nodes cross VDD/2 at R C ln 2, and
-# compare the post script and ngspice's own measure with that hand value
-proc retentionStandIn {name xTimes yTimes} {
+# compare the post script and ngspice's own measure with that hand value.
+# FALLS and RISES give the time of each figure's falling and rising node.
+proc retentionStandIn {name falls rises} {
     set folder [file join $::retentionScratch $name]
     file mkdir $folder
     retentionWrite [file join $folder .spiceinit] "set num_threads=1\n"
     set capacitance 100e-12
 
     # Set each node's resistor for its crossing time
+    if {[llength $::retentionResistors] != [llength $::tewa::retention::nodes]} {
+        error "[llength $::retentionResistors] stand-in resistors for [llength $::tewa::retention::nodes] nodes"
+    }
+    set cells [::tewa::retention::cells]
     set parameters {}
     set hand {}
-    foreach tag {dyn dir kp} xTime $xTimes yTime $yTimes {
-        foreach side {x y} time [list $xTime $yTime] {
-            set resistance [format %.6g [expr {$time / ($capacitance * log(2))}]]
-            lappend parameters r_${tag}_$side=$resistance
-            lappend hand [expr {$resistance * $capacitance * log(2)}]
-        }
+    foreach node $::tewa::retention::nodes resistor $::retentionResistors {
+        lassign $node cell signal edge
+        set time [lindex [expr {$edge eq "fall" ? $falls : $rises}] [lsearch -exact $cells $cell]]
+        set resistance [format %.6g [expr {$time / ($capacitance * log(2))}]]
+        lappend parameters $resistor=$resistance
+        lappend hand [expr {$resistance * $capacitance * log(2)}]
     }
 
     # Make the deck from the bench, with a measure of every node after its tran line
@@ -369,20 +418,20 @@ proc retentionAgree {hand measured figures {nodes {}}} {
 
 test retention-standin-1 {on stand-in cells, post script, ngspice measure and R C ln 2 agree within 2 % on every node} -body {
     retentionNeedsTool ngspice
-    set early {50e-6 150e-6 250e-6}
-    set late {400e-6 550e-6 700e-6}
+    set early {50e-6 150e-6 250e-6 100e-6 200e-6}
+    set late {400e-6 550e-6 700e-6 475e-6 625e-6}
     set misses {}
 
     # Check the falling nodes through the post script, and then the rising ones
     lassign [retentionStandIn standin-x $early $late] hand measured figures
-    lappend misses {*}[retentionAgree $hand $measured $figures {xdyn.x xdir.x xkp.nor}]
+    lappend misses {*}[retentionAgree $hand $measured $figures {xdyn.x xdir.x xkp.nor xdx2.x yn}]
     lassign [retentionStandIn standin-y $late $early] hand measured figures
-    lappend misses {*}[retentionAgree $hand $measured $figures {yd yr pk}]
+    lappend misses {*}[retentionAgree $hand $measured $figures {yd yr pk yd2 yp}]
     set misses
 } -result {}
 
 test retention-standin-2 {the stand-in cells have the ports of the schematic netlists} -body {
-    set cells [::tewa::retention::cells]
+    set cells [::tewa::retention::library_cells]
     retentionNeeds {*}[lmap cell $cells {set cell build/xschem/$cell.spice}]
     set standIn [retentionRead [file join $retentionCases retention_standin.sp]]
     lmap cell $cells {
@@ -390,7 +439,7 @@ test retention-standin-2 {the stand-in cells have the ports of the schematic net
         regexp -line "^\\.subckt $cell (.*)$" $standIn -> stand
         expr {[string trim $drawn] eq [string trim $stand] ? "$cell ok" : "$cell differs: $stand"}
     }
-} -result {{acla_dyn_x1 ok} {acla_dir_x1 ok} {prop_or_kp_x1 ok}}
+} -result {{acla_dyn_x1 ok} {acla_dir_x1 ok} {prop_or_kp_x1 ok} {acla_dyn_x2 ok} {acla_ncb_x1 ok} {acla_pcb_x1 ok}}
 
 # Read one node's n and p diffusion from a built area report, to 4 places
 proc retentionAreas {cell node} {
@@ -460,16 +509,29 @@ test retention-state-3 {prop_or_kp_x1 waits with every neighbour input on its ow
     list [lsort -unique [lmap name {PN PE PW PS P} {dict get $ports $name}]] [dict get $ports M]
 } -result {PK 0}
 
+test retention-state-4 {acla_dyn_x2 waits with every neighbour input on its own Y, not at 0 V} -body {
+    set ports [retentionPorts acla_dyn_x2]
+    list [lsort -unique [lmap name {YN YE YW YS Y} {dict get $ports $name}]] [dict get $ports M] [dict get $ports U]
+} -result {YD2 0 U}
+
+test retention-state-5 {each cell of the pair waits with its neighbour inputs on the other's Y, and U on and M off} -body {
+    lmap cell {acla_ncb_x1 acla_pcb_x1} {
+        set ports [retentionPorts $cell]
+        list [lsort -unique [lmap name {YN YE YW YS} {dict get $ports $name}]] [dict get $ports Y] \
+            [dict get $ports M] [dict get $ports U]
+    }
+} -result {{YP YN 0 U} {YN YP VDD UN}}
+
 source [file join $::tewa::root tcl retain.tcl]
 
 test retain-1 {the figures of every drawn cell are read from the bench output} -body {
     set file [retentionWrite [file join $retentionScratch post.log] \
-        "acla_dyn_x1_us = 0.5264\nacla_dir_x1_us = 0.2727\nprop_or_kp_x1_us = 1000\n"]
+        "acla_dyn_x1_us = 0.5264\nacla_dir_x1_us = 0.2727\nprop_or_kp_x1_us = 1000\nacla_dyn_x2_us = 0.6012\nacla_ncb_pcb_us = 2.315\n"]
     ::tewa::retain::figures $file
-} -result {acla_dyn_x1 0.5264 acla_dir_x1 0.2727 prop_or_kp_x1 1000}
+} -result {acla_dyn_x1 0.5264 acla_dir_x1 0.2727 prop_or_kp_x1 1000 acla_dyn_x2 0.6012 acla_ncb_pcb 2.315}
 
 test retain-2 {a bench output without a cell's figure is refused, naming the file} -body {
-    set file [retentionWrite [file join $retentionScratch short.log] "acla_dyn_x1_us = 0.5264\nprop_or_kp_x1_us = 1000\n"]
+    set file [retentionWrite [file join $retentionScratch short.log] "acla_dyn_x1_us = 0.5264\nprop_or_kp_x1_us = 1000\nacla_dyn_x2_us = 0.6012\nacla_ncb_pcb_us = 2.315\n"]
     ::tewa::retain::figures $file
 } -returnCodes error -match glob -result {retain: */short.log has no figure for acla_dir_x1}
 
@@ -482,13 +544,13 @@ test retain-3 {a run folder named with a decimal temperature is found, and a mis
 
 test retain-4 {a figure of nan is refused, naming the file} -body {
     set file [retentionWrite [file join $retentionScratch nan.log] \
-        "acla_dyn_x1_us = nan\nacla_dir_x1_us = 0.2727\nprop_or_kp_x1_us = 1000\n"]
+        "acla_dyn_x1_us = nan\nacla_dir_x1_us = 0.2727\nprop_or_kp_x1_us = 1000\nacla_dyn_x2_us = 0.6012\nacla_ncb_pcb_us = 2.315\n"]
     ::tewa::retain::figures $file
 } -returnCodes error -match glob -result {retain: */nan.log has 'nan' for acla_dyn_x1, which is not a retention time in us}
 
 test retain-5 {a figure of inf is refused, naming the file} -body {
     set file [retentionWrite [file join $retentionScratch inf.log] \
-        "acla_dyn_x1_us = 0.5264\nacla_dir_x1_us = 0.2727\nprop_or_kp_x1_us = inf\n"]
+        "acla_dyn_x1_us = 0.5264\nacla_dir_x1_us = 0.2727\nprop_or_kp_x1_us = inf\nacla_dyn_x2_us = 0.6012\nacla_ncb_pcb_us = 2.315\n"]
     ::tewa::retain::figures $file
 } -returnCodes error -match glob -result {retain: */inf.log has 'inf' for prop_or_kp_x1, which is not a retention time in us}
 
@@ -498,9 +560,15 @@ test retain-6 {a missing bench output is refused, naming the file} -body {
 
 test retain-7 {a bench output with two figures for one cell is refused} -body {
     set file [retentionWrite [file join $retentionScratch twice.log] \
-        "acla_dyn_x1_us = 0.5264\nacla_dir_x1_us = 0.2727\nprop_or_kp_x1_us = 1000\nacla_dyn_x1_us = 3\n"]
+        "acla_dyn_x1_us = 0.5264\nacla_dir_x1_us = 0.2727\nprop_or_kp_x1_us = 1000\nacla_dyn_x2_us = 0.6012\nacla_ncb_pcb_us = 2.315\nacla_dyn_x1_us = 3\n"]
     ::tewa::retain::figures $file
 } -returnCodes error -match glob -result {retain: */twice.log has more than one figure for acla_dyn_x1}
+
+test retain-8 {a bench output with figures of the pair's cells but none of the pair is refused} -body {
+    set file [retentionWrite [file join $retentionScratch cells.log] \
+        "acla_dyn_x1_us = 0.5264\nacla_dir_x1_us = 0.2727\nprop_or_kp_x1_us = 1000\nacla_dyn_x2_us = 0.6012\nacla_ncb_x1_us = 2.315\nacla_pcb_x1_us = 4.1\n"]
+    ::tewa::retain::figures $file
+} -returnCodes error -match glob -result {retain: */cells.log has no figure for acla_ncb_pcb}
 
 # Judge a sample of signoff's output; its first line gives the exit status
 proc retentionSignoff {name} {
@@ -534,8 +602,13 @@ test retain-signoff-5 {an exit of 1 with every row met is refused} -body {
 
 test retain-signoff-6 {a drawn cell without a value is refused, even where the cause is a missing line} -body {
     set text [retentionRead [file join $retentionCases retention_signoff_undrawn.txt]]
-    ::tewa::retain::signoff_check 1 [string map {acla_dyn_x2 acla_dyn_x1} [join [lrange [split $text \n] 1 end] \n]]
+    ::tewa::retain::signoff_check 1 [string map {acla_sync_x1 acla_dyn_x1} [join [lrange [split $text \n] 1 end] \n]]
 } -returnCodes error -match glob -result {signoff sim exited with 1: row retention_acla_dyn_x1, not measured: *}
+
+test retain-signoff-8 {the pair's figure without a value is refused, since the bench holds the pair} -body {
+    set text [retentionRead [file join $retentionCases retention_signoff_undrawn.txt]]
+    ::tewa::retain::signoff_check 1 [string map {acla_sync_x1 acla_ncb_pcb} [join [lrange [split $text \n] 1 end] \n]]
+} -returnCodes error -match glob -result {signoff sim exited with 1: row retention_acla_ncb_pcb, not measured: *}
 
 test retain-signoff-7 {an exit of 0 is accepted} -body {
     ::tewa::retain::signoff_check 0 {}
@@ -559,14 +632,27 @@ test retain-netlist-3 {a cell with both netlists passes} -body {
     ::tewa::retain::netlists $root {acla_dyn_x1}
 } -result {}
 
+test retain-netlist-4 {the run checks both cells of the pair, naming the one without a netlist} -body {
+    set root [file join $retentionScratch project-pair]
+    foreach cell [::tewa::retention::library_cells] {
+        foreach folder {xschem extracted} {
+            if {"$folder/$cell" ne "xschem/acla_pcb_x1"} {
+                retentionWrite [file join $root build $folder $cell.spice] "* netlist\n"
+            }
+        }
+    }
+    ::tewa::retain::netlists $root [::tewa::retention::library_cells]
+} -returnCodes error -result {no schematic netlist build/xschem/acla_pcb_x1.spice; run tewa build acla_pcb_x1}
+
 # Limits of the specification
 set retentionLimits [file join $retentionCases retention_limits.toml]
 
 test retain-limits-1 {each cell gets the least value of the rows that apply at its temperature} -body {
     set rules [::tewa::retain::limits $retentionLimits]
     list [::tewa::retain::limit $rules acla_dyn_x1 tt 27] [::tewa::retain::limit $rules acla_dyn_x1 ss -40.0] \
-        [::tewa::retain::limit $rules acla_dir_x1 tt 125] [::tewa::retain::limit $rules prop_or_kp_x1 ff 125]
-} -result {10 10 10 10}
+        [::tewa::retain::limit $rules acla_dir_x1 tt 125] [::tewa::retain::limit $rules prop_or_kp_x1 ff 125] \
+        [::tewa::retain::limit $rules acla_dyn_x2 ss -40] [::tewa::retain::limit $rules acla_ncb_pcb tt 27]
+} -result {10 10 10 10 10 15}
 
 test retain-limits-2 {the 150 C row applies at 150 C only} -body {
     set rules [::tewa::retain::limits $retentionLimits]
@@ -616,7 +702,7 @@ test retain-limits-9 {a min given as text is refused} -body {
 test retain-limits-10 {the specification's own file is read, with a limit for every cell at 27 C} -body {
     set rules [::tewa::retain::limits [file join $::tewa::root signoff tewa.limits.toml]]
     lmap cell [::tewa::retention::cells] {expr {[::tewa::retain::limit $rules $cell tt 27] ne {}}}
-} -result {1 1 1}
+} -result {1 1 1 1 1}
 
 test retain-verdict-1 {a figure equal to its limit passes, one just below fails, and one without a limit says so} -body {
     list [::tewa::retain::verdict 10 10] [::tewa::retain::verdict 9.999 10] [::tewa::retain::verdict 10.001 10] \
@@ -628,17 +714,18 @@ test retain-plot-1 {the plot covers the data, draws VDD/2 and follows the node t
     set script [::tewa::retain::plot_script run/tt_27.dat run/retention_tt_27.png tt 27 1.2]
     list [regexp -line {^set yrange} $script] [regexp -line {^set autoscale y$} $script] \
         [regexp -all {'tt_27.dat' using 1:} $script] [regexp {using 1:4 with lines title 'acla_dyn_x1 yd'} $script] \
-        [regexp {0.6 with lines dashtype 2 linecolor 'black' title 'VDD/2'} $script]
-} -result {0 1 6 1 1}
+        [regexp {0.6 with lines dashtype 2 linecolor 'black' title 'VDD/2'} $script] \
+        [regexp {using 1:18 with lines title 'acla_ncb_pcb yn', '[^']*' using 1:20 with lines title 'acla_ncb_pcb yp'} $script]
+} -result {0 1 10 1 1 1}
 
 # Make a run folder as tewa retain leaves it before finishing
 proc retentionRun {folder command runs} {
     file delete -force $folder
     file mkdir [file join $folder figures]
     foreach run $runs {
-        lassign $run corner temp dyn dir kp
+        lassign $run corner temp dyn dir kp dyn2 pair
         ::tewa::retain::write_figures [file join $folder figures ${corner}_$temp.txt] $corner $temp 1.2 $command \
-            [dict create acla_dyn_x1 $dyn acla_dir_x1 $dir prop_or_kp_x1 $kp]
+            [dict create acla_dyn_x1 $dyn acla_dir_x1 $dir prop_or_kp_x1 $kp acla_dyn_x2 $dyn2 acla_ncb_pcb $pair]
         retentionBench [file join $folder ${corner}_$temp] $::retentionCrossings
         file rename [file join $folder ${corner}_$temp retention.dat] [file join $folder ${corner}_$temp.dat]
         file delete -force [file join $folder ${corner}_$temp]
@@ -668,9 +755,9 @@ test retain-finish-1 {a partial run replaces only its own rows and plots} -body 
     set out [file join $retentionScratch retain]
     file delete -force $out
     set work [file join $retentionScratch work]
-    retentionRun $work {tewa retain -corners {tt ss}} {{tt 27 31.4 29.7 1000} {ss 125 6.36 5.77 1000}}
+    retentionRun $work {tewa retain -corners {tt ss}} {{tt 27 31.4 29.7 1000 33.1 48.2} {ss 125 6.36 5.77 1000 5.92 16.4}}
     set first [retentionWithPlotter stub {catch {::tewa::retain::finish $work $out $rules {tewa retain -corners {tt ss}}}} first]
-    retentionRun $work {tewa retain -corners tt -temps 27} {{tt 27 35.0 30.1 1000}}
+    retentionRun $work {tewa retain -corners tt -temps 27} {{tt 27 35.0 30.1 1000 36.2 50.3}}
     set again [retentionWithPlotter stub {catch {::tewa::retain::finish $work $out $rules {tewa retain -corners tt -temps 27}}} second]
     list $first $again [file exists $work] [lsort [glob -tails -directory $out *]] \
         [string trim [retentionRead [file join $out retention_ss_125.png]]] \
@@ -687,9 +774,13 @@ Rows of other corners and temperatures are kept from earlier runs:
 | tt | 27 | acla_dyn_x1 | 35.0 | at least 10 | pass |
 | tt | 27 | acla_dir_x1 | 30.1 | at least 10 | pass |
 | tt | 27 | prop_or_kp_x1 | 1000 | at least 10 | pass |
+| tt | 27 | acla_dyn_x2 | 36.2 | at least 10 | pass |
+| tt | 27 | acla_ncb_pcb | 50.3 | at least 15 | pass |
 | ss | 125 | acla_dyn_x1 | 6.36 | at least 10 | FAIL |
 | ss | 125 | acla_dir_x1 | 5.77 | at least 20.5 | FAIL |
 | ss | 125 | prop_or_kp_x1 | 1000 | at least 10 | pass |
+| ss | 125 | acla_dyn_x2 | 5.92 | at least 10 | FAIL |
+| ss | 125 | acla_ncb_pcb | 16.4 | at least 15 | pass |
 }}
 
 test retain-finish-2 {every figure that misses its limit is named after the table is written} -body {
@@ -697,19 +788,19 @@ test retain-finish-2 {every figure that misses its limit is named after the tabl
     set out [file join $retentionScratch retain-2]
     file delete -force $out
     set work [file join $retentionScratch work]
-    retentionRun $work {tewa retain} {{tt 125 0.526 0.273 1000} {tt 150 20 30 1000}}
+    retentionRun $work {tewa retain} {{tt 125 0.526 0.273 1000 12.5 3.1} {tt 150 20 30 1000 25 40}}
     list [catch {retentionWithPlotter stub {::tewa::retain::finish $work $out $rules {tewa retain}}} message] $message \
         [llength [regexp -all -inline {no limit at this temperature} [retentionRead [file join $out retention.md]]]]
-} -result {1 {retain: retention below the limit: acla_dyn_x1 at tt 125 C (0.526 us, limit 10 us), acla_dir_x1 at tt 125 C (0.273 us, limit 10 us)} 2}
+} -result {1 {retain: retention below the limit: acla_dyn_x1 at tt 125 C (0.526 us, limit 10 us), acla_dir_x1 at tt 125 C (0.273 us, limit 10 us), acla_ncb_pcb at tt 125 C (3.1 us, limit 15 us)} 4}
 
 test retain-finish-3 {a failed plot keeps the table, removes the stale plot of its run and is reported} -body {
     set rules [::tewa::retain::limits $retentionLimits]
     set out [file join $retentionScratch retain-3]
     file delete -force $out
     set work [file join $retentionScratch work]
-    retentionRun $work {tewa retain -temps 27} {{tt 27 31.4 29.7 1000}}
+    retentionRun $work {tewa retain -temps 27} {{tt 27 31.4 29.7 1000 33.1 48.2}}
     retentionWithPlotter stub {::tewa::retain::finish $work $out $rules {tewa retain -temps 27}}
-    retentionRun $work {tewa retain -temps 27} {{tt 27 32.0 29.7 1000}}
+    retentionRun $work {tewa retain -temps 27} {{tt 27 32.0 29.7 1000 33.1 48.2}}
     list [catch {retentionWithPlotter none {::tewa::retain::finish $work $out $rules {tewa retain -temps 27}}} message] \
         [string match {retain: no plot made: gnuplot failed on */retention_tt_27.gp: couldn't execute "gnuplot"*} $message] \
         [lsort [glob -tails -directory $out *]] [regexp {\| tt \| 27 \| acla_dyn_x1 \| 32.0 \|} [retentionRead [file join $out retention.md]]]
@@ -721,7 +812,7 @@ test retain-finish-4 {a kept figure file that is garbled stops the table, naming
     file delete -force $out
     retentionWrite [file join $out figures ff_27.txt] "corner = ff\ntemp = 27\nvdd = 1.32\ncommand = tewa retain\nacla_dyn_x1_us = nan\n"
     set work [file join $retentionScratch work]
-    retentionRun $work {tewa retain -temps 27} {{tt 27 31.4 29.7 1000}}
+    retentionRun $work {tewa retain -temps 27} {{tt 27 31.4 29.7 1000 33.1 48.2}}
     retentionWithPlotter stub {::tewa::retain::finish $work $out $rules {tewa retain -temps 27}}
 } -returnCodes error -match glob -result {retain: */retain-4/figures/ff_27.txt:5 has 'nan' for acla_dyn_x1, which is not a number}
 

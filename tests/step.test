@@ -12,19 +12,23 @@ set stepScratch [file join $::tewa::root build tests step]
 file delete -force $stepScratch
 file mkdir $stepScratch
 
-# Write the six outputs of the bench, each rising through 0.6 V at its time (ns),
-# or staying at its start level where the time is {}
-proc stepFile {name arrivals {start 0.0}} {
+# Write the outputs of the bench, each passing 0.6 V at its time (ns) on its edge,
+# or staying at its start level where the time is {}. A falling output mirrors a
+# rising one about VDD/2. EDGES gives each column's edge, rise by default.
+proc stepFile {name arrivals {start 0.0} {edges {}}} {
     set file [file join $::stepScratch $name]
     set handle [open $file w]
     for {set step 0} {$step <= 900} {incr step} {
         set t [expr {$step * 0.01}]
         set row {}
-        foreach arrival $arrivals {
+        foreach arrival $arrivals edge [lrange $edges 0 [llength $arrivals]-1] {
             if {$arrival eq {}} {
                 set value $start
             } else {
                 set value [expr {min(1.2, max($start, 0.6 + 12.0 * ($t - $arrival)))}]
+            }
+            if {$edge eq "fall"} {
+                set value [expr {1.2 - $value}]
             }
             lappend row [format "%.6e %.6f" [expr {$t * 1e-9}] $value]
         }
@@ -34,41 +38,62 @@ proc stepFile {name arrivals {start 0.0}} {
     return $file
 }
 
+# Edges of the bench's own node table
+proc stepEdges {} {
+    lmap node $::tewa::step::nodes {expr {[lindex $node 3] eq "fall" ? "fall" : "rise"}}
+}
+
+# Arrivals of a good run: steps of 200, 250, 150, 100 and 300 ps
+set stepGood {2.5 3.3 3.5 2.55 3.55 3.8 2.52 3.12 3.3 2.4 2.8 2.9 2.6 3.8 4.1}
+
 proc stepFigures {file} {
     set figures [::tewa::step::figures $file 1.2]
     dict map {name value} $figures {format %.3f $value}
 }
 
 test step-1 {steps are a quarter of the time from cell 2 to cell 6} -body {
-    stepFigures [stepFile good.dat {2.5 3.3 3.5 2.55 3.55 3.8 2.6 3.8 4.1}]
-} -result {cardinal_ps 200.000 dir_ps 250.000 kit_ps 300.000 ratio 0.667 dir_ratio 0.833 reached 1.000}
+    stepFigures [stepFile good.dat $stepGood 0.0 [stepEdges]]
+} -result {cardinal_ps 200.000 dir_ps 250.000 x2_ps 150.000 checker_ps 100.000 kit_ps 300.000 ratio 0.667 dir_ratio 0.833 x2_ratio 0.500 checker_ratio 0.333 reached 1.000}
 
 test step-2 {the ratio follows the lines, in both orders of speed} -body {
-    stepFigures [stepFile swapped.dat {2.6 3.8 4.1 2.55 3.55 3.8 2.5 3.3 3.5}]
-} -result {cardinal_ps 300.000 dir_ps 250.000 kit_ps 200.000 ratio 1.500 dir_ratio 1.250 reached 1.000}
+    stepFigures [stepFile swapped.dat {2.6 3.8 4.1 2.55 3.55 3.8 2.52 3.12 3.3 2.4 2.8 2.9 2.5 3.3 3.5} 0.0 [stepEdges]]
+} -result {cardinal_ps 300.000 dir_ps 250.000 x2_ps 150.000 checker_ps 100.000 kit_ps 200.000 ratio 1.500 dir_ratio 1.250 x2_ratio 0.750 checker_ratio 0.500 reached 1.000}
 
 test step-3 {a last cell that never fires reads as not reached} -body {
-    stepFigures [stepFile stopped.dat {2.5 3.3 {} 2.55 3.55 3.8 2.6 3.8 4.1}]
-} -result {cardinal_ps 200.000 dir_ps 250.000 kit_ps 300.000 ratio 0.667 dir_ratio 0.833 reached 0.000}
+    stepFigures [stepFile stopped.dat [lreplace $stepGood 11 11 {}] 0.0 [stepEdges]]
+} -result {cardinal_ps 200.000 dir_ps 250.000 x2_ps 150.000 checker_ps 100.000 kit_ps 300.000 ratio 0.667 dir_ratio 0.833 x2_ratio 0.500 checker_ratio 0.333 reached 0.000}
 
 test step-4 {a line that stops before cell 6 has no step and is not reached} -body {
-    stepFigures [stepFile short.dat {2.5 3.3 3.5 2.55 3.55 3.8 2.6 {} {}}]
-} -result {cardinal_ps 200.000 dir_ps 250.000 reached 0.000}
+    stepFigures [stepFile short.dat [lreplace $stepGood 13 14 {} {}] 0.0 [stepEdges]]
+} -result {cardinal_ps 200.000 dir_ps 250.000 x2_ps 150.000 checker_ps 100.000 reached 0.000}
+
+test step-12 {the checkerboard line is timed on the fall of its n-type cells and the rise of its last cell} -body {
+    set arrivals [lreplace $stepGood 9 11 2.3 2.9 3.0]
+    dict get [stepFigures [stepFile checker.dat $arrivals 0.0 [stepEdges]]] checker_ps
+} -result 150.000
+
+test step-13 {a checkerboard output that rises where its cell fires by falling is refused} -body {
+    stepFigures [stepFile rising.dat $stepGood 0.0 [lrepeat 15 rise]]
+} -returnCodes error -result {step: c2 is at 0 V when the marker rises, so the line fired early}
+
+test step-14 {a node whose edge is neither rise nor fall is refused} -body {
+    ::tewa::step::figures [stepFile good.dat $stepGood 0.0 [stepEdges]] 1.2 {{row 2 y2 up} {row 6 y6} {row 15 y7}} {row cardinal_ps}
+} -returnCodes error -result {step: node 'row 2 y2 up' must be a line, a cell index, a signal and rise or fall}
 
 test step-5 {cell 6 before cell 2 is refused} -body {
-    stepFigures [stepFile backwards.dat {3.3 2.5 3.5 2.55 3.55 3.8 2.6 3.8 4.1}]
+    stepFigures [stepFile backwards.dat [lreplace $stepGood 0 1 3.3 2.5] 0.0 [stepEdges]]
 } -returnCodes error -match glob -result {step: the cell line reached cell 6 at 2.5e-09 s, not after cell 2 at 3.3e-09 s}
 
 test step-6 {an output 1 mV below VDD/2 when the marker rises is accepted} -body {
-    dict get [stepFigures [stepFile below.dat {2.5 3.3 3.5 2.55 3.55 3.8 2.6 3.8 4.1} 0.599]] cardinal_ps
+    dict get [stepFigures [stepFile below.dat $stepGood 0.599 [stepEdges]]] cardinal_ps
 } -result 200.000
 
 test step-7 {an output 1 mV above VDD/2 when the marker rises is refused} -body {
-    stepFigures [stepFile above.dat {2.5 3.3 3.5 2.55 3.55 3.8 2.6 3.8 4.1} 0.601]
+    stepFigures [stepFile above.dat $stepGood 0.601 [stepEdges]]
 } -returnCodes error -result {step: y2 is at 0.601 V when the marker rises, so the line fired early}
 
 test step-8 {a missing column is refused} -body {
-    set file [stepFile good.dat {2.5 3.3 3.5 2.55 3.55 3.8 2.6 3.8 4.1}]
+    set file [stepFile good.dat $stepGood 0.0 [stepEdges]]
     set handle [open $file]
     set lines [split [string trim [read $handle]] \n]
     close $handle
@@ -78,10 +103,10 @@ test step-8 {a missing column is refused} -body {
     }
     close $handle
     stepFigures [file join $stepScratch cut.dat]
-} -returnCodes error -match glob -result {*has 16 columns, expected 18*}
+} -returnCodes error -match glob -result {*has 28 columns, expected 30*}
 
 test step-9 {a garbled number is refused} -body {
-    set file [stepFile good.dat {2.5 3.3 3.5 2.55 3.55 3.8 2.6 3.8 4.1}]
+    set file [stepFile good.dat $stepGood 0.0 [stepEdges]]
     set handle [open $file]
     set text [read $handle]
     close $handle
@@ -104,13 +129,13 @@ test step-11 {the node table names the columns of the bench's wrdata line, in or
 } -result 1
 
 test step-post-1 {the post script prints the figures of the run folder} -body {
-    file copy -force [stepFile good.dat {2.5 3.3 3.5 2.55 3.55 3.8 2.6 3.8 4.1}] [file join $stepScratch step.dat]
+    file copy -force [stepFile good.dat $stepGood 0.0 [stepEdges]] [file join $stepScratch step.dat]
     set env(SIGNOFF_DIR) $stepScratch
     set env(SIGNOFF_VDD) 1.2
     exec tclsh [file join $::tewa::root bench step_delay_post.tcl]
 } -cleanup {
     unset env(SIGNOFF_DIR) env(SIGNOFF_VDD)
-} -result "cardinal_ps = 200\ndir_ps = 250\nkit_ps = 300\nratio = 0.666667\ndir_ratio = 0.833333\nreached = 1"
+} -result "cardinal_ps = 200\ndir_ps = 250\nx2_ps = 150\nchecker_ps = 100\nkit_ps = 300\nratio = 0.666667\ndir_ratio = 0.833333\nx2_ratio = 0.5\nchecker_ratio = 0.333333\nreached = 1"
 
 test step-post-2 {the post script fails on a missing waveform} -body {
     set env(SIGNOFF_DIR) [file join $stepScratch nowhere]

@@ -55,6 +55,21 @@ out_of_reach = [
 ]
 
 [[spec]]
+name = "retention_acla_dyn_x2"
+figure = "retention.acla_dyn_x2_us"
+min = 10
+unit = "us"
+at = {temp = [-40, 27, 125]}
+
+[[spec]]
+name = "retention_acla_ncb_pcb"
+figure = "retention.acla_ncb_pcb_us"
+min = 15
+unit = "us"
+at = {temp = [-40, 27, 125]}
+about = "the checkerboard pair, held as one figure"
+
+[[spec]]
 name = "gamma_rc"
 figure = "gamma_rc.gamma"
 min = 1.2667

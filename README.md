@@ -71,8 +71,36 @@ pull-down (Fig. 6b of the first paper). Its ports are those of acla_dyn_x1
 and CN, CE, CW and CS, and a neighbour input counts only while its enable
 is high.
 
-acla_dyn_x1 and acla_dir_x1 are array cells of width W_A (14 sites), with
-the neighbour link pins at the same positions.
+acla_dyn_x2 is acla_dyn_x1 with twice the drive: the pull-downs, the foot
+Mu, Mpre and Mx are twice as wide, and so is Mdis, which must still win
+against Mx while DIS is high. The keeper and Mxn keep their widths. It has
+the ports and pin positions of acla_dyn_x1, so it can replace acla_dyn_x1 in
+any array.
+
+acla_ncb_x1 and acla_pcb_x1 are the checkerboard pair of the first paper
+(Fig. 5). They alternate like the squares of a checkerboard, so that each
+n-type cell has four p-type neighbours and the reverse. Each cell has one
+evaluation node, its output Y, and a wave step is one gate. A weak keeper of
+two series devices, driven by an inverter from Y, holds Y at its waiting
+level. The p-type cell takes the image and the marker inverted, and the
+final map of the n-type cells is the complement of their Y.
+
+| Port | acla_ncb_x1 | acla_pcb_x1 |
+|---|---|---|
+| U | high on an object pixel | low on an object pixel |
+| M | high marks the pixel | low marks the pixel |
+| YN, YE, YW, YS | outputs of four p-type neighbours, high once fired | outputs of four n-type neighbours, low once fired |
+| PRE_N or DIS | PRE_N, low during precharge | DIS, high during precharge |
+| Y | high while waiting, falls when the cell fires | low while waiting, rises when the cell fires |
+
+U and M must wait during precharge (low on an n-type cell, high on a p-type
+cell), because a pull-down or pull-up that conducts against the precharge
+leaves Y between the rails. The Verilog models give an unknown Y in that
+state. An input on the edge of an array is tied to its cell's waiting level.
+
+acla_dyn_x1, acla_dyn_x2, acla_dir_x1, acla_ncb_x1 and acla_pcb_x1 are array
+cells of width W_A (14 sites), with the neighbour link pins at the same
+positions.
 prch_drv_x4 (21 sites) and prop_or_kp_x1 (14 sites) are row cells.
 
 ## Cells against the kit
@@ -390,12 +418,21 @@ Each output's `max_capacitance` is the largest load at which every one of
 its transition tables stays within the library's `max_transition` at the
 largest input slew.
 
-The Verilog model of a dynamic cell keeps the precharged state of x, so a
-simulation that starts with a precharge has no unknown loops. Its specify
+The Verilog model of a dynamic cell keeps its precharged state (x in
+acla_dyn_x1, Y in the checkerboard pair), so a simulation that starts with a
+precharge has no unknown loops. Its specify
 delays are the typical Liberty's at an input slew of 0.0966 ns and a load of
 0.0234 pF. An edge that has no arc in the Liberty file gets a delay of zero,
 marked in a comment. The fall of Y from U, M and the neighbour inputs is such
-an edge, because in a legal cycle Y falls only through DIS.
+an edge, because in a legal cycle Y falls only through DIS. In the
+checkerboard pair the return of Y to its waiting level is such an edge, since
+only the precharge makes it.
+
+The checkerboard pair's signoff settings give each cell its own cycles
+(`vectors` in `signoff/tewa.toml`): a precharge, U applied, one input fired,
+U removed and a precharge again, for each input in turn. The step in which U
+leaves a fired cell is not judged, because Y keeps its fired level there
+while the combinational function returns to the waiting level.
 
 ## Documents
 
