@@ -157,8 +157,8 @@ module tewa_block #(
   wire [(CHECKER_ROWS + 2) * CHECKER_PITCH - 1:0] z;
 
   generate
-    for (checker_row = 0; checker_row < CHECKER_ROWS + 2; checker_row = checker_row + 1) begin : checker_border_row
-      for (checker_column = 0; checker_column < CHECKER_PITCH; checker_column = checker_column + 1) begin : checker_border_column
+    for (checker_row = 0; checker_row < CHECKER_ROWS + 2; checker_row = checker_row + 1) begin : patch_border_row
+      for (checker_column = 0; checker_column < CHECKER_PITCH; checker_column = checker_column + 1) begin : patch_border_column
         if (checker_row == 0 || checker_row == CHECKER_ROWS + 1 || checker_column == 0
             || checker_column == CHECKER_PITCH - 1) begin : idle
           assign z[checker_row * CHECKER_PITCH + checker_column] = (checker_row + checker_column) % 2 == 0;
@@ -168,8 +168,8 @@ module tewa_block #(
   endgenerate
 
   generate
-    for (checker_row = 0; checker_row < CHECKER_ROWS; checker_row = checker_row + 1) begin : checker
-      for (checker_column = 0; checker_column < CHECKER_COLUMNS; checker_column = checker_column + 1) begin : checker_column_cells
+    for (checker_row = 0; checker_row < CHECKER_ROWS; checker_row = checker_row + 1) begin : patch_row
+      for (checker_column = 0; checker_column < CHECKER_COLUMNS; checker_column = checker_column + 1) begin : patch_column
         localparam INDEX = checker_row * CHECKER_COLUMNS + checker_column;
         localparam HERE = (checker_row + 1) * CHECKER_PITCH + checker_column + 1;
         localparam LOAD = CHECKER_LOADS + 2 * INDEX;

@@ -6,12 +6,19 @@ long the array waits and however hot it is. acla_dyn_x1 and acla_dir_x1 hold
 x with a weak keeper of two series pmos (gates on Y) and Y with Mxn (gate on
 x), so a waiting cell is driven on both nodes and holds without a time limit.
 prop_or_kp_x1 holds its NOR node with the keeper M8, and its P node is held
-low by M6 (3.12 µm) against M7 (0.15 µm).
+low by M6 (3.12 µm) against M7 (0.15 µm). acla_dyn_x2 has the holders of
+acla_dyn_x1 at the same widths. Each cell of the checkerboard pair holds its
+only evaluation node, Y, with a weak keeper of two series devices whose gates
+an inverter drives from Y, so the keeper conducts while Y waits.
 
-The bench ``retention`` holds acla_dyn_x1, acla_dir_x1 and prop_or_kp_x1 in
-their worst waiting state: evaluation after a precharge, U high, M low, the
-enables on, and every neighbour input tied to the cell's own output. A false
-trigger is x or NOR below VDD/2, or Y or P above VDD/2. The figure is the time
+The bench ``retention`` holds acla_dyn_x1, acla_dyn_x2, acla_dir_x1 and
+prop_or_kp_x1 in their worst waiting state: evaluation after a precharge, U
+high, M low, the enables on, and every neighbour input tied to the cell's own
+output. A false trigger is x or NOR below VDD/2, or Y or P above VDD/2. The
+checkerboard pair is held as a pair, each cell's inputs tied to the other's
+output, with U active on both (high on acla_ncb_x1, low on acla_pcb_x1) and
+M waiting. Its figure, acla_ncb_pcb, is the earlier of a fall of the n-type
+Y or a rise of the p-type Y past VDD/2. The figure is the time
 from the end of precharge to the first false trigger, and a cell that holds
 through the 1 ms window reports 1000 µs. The specification asks for at least
 10 µs at every corner at -40, 27 and 125 C, and at 150 C for the next release.
@@ -22,9 +29,9 @@ a trigger at once and reads 0 µs.
 Measured figures
 ----------------
 
-The table was made by ``tewa retain -temps {-40 27 125}`` and
-``tewa retain -temps 150`` on the extracted cells as committed (µs). Every
-figure meets the specification's limit.
+The table was made by ``tewa retain -temps {-40 27 125 150}`` on the
+extracted cells as committed (µs). Every figure meets the specification's
+limit.
 
 .. list-table::
    :header-rows: 1
@@ -32,10 +39,14 @@ figure meets the specification's limit.
    * - Corner
      - Temperature (C)
      - acla_dyn_x1
+     - acla_dyn_x2
      - acla_dir_x1
      - prop_or_kp_x1
+     - acla_ncb_pcb
    * - tt
      - -40 / 27 / 125 / 150
+     - 1000 / 1000 / 1000 / 1000
+     - 1000 / 1000 / 1000 / 1000
      - 1000 / 1000 / 1000 / 1000
      - 1000 / 1000 / 1000 / 1000
      - 1000 / 1000 / 1000 / 1000
@@ -44,8 +55,12 @@ figure meets the specification's limit.
      - 1000 / 1000 / 1000 / 1000
      - 1000 / 1000 / 1000 / 1000
      - 1000 / 1000 / 1000 / 1000
+     - 1000 / 1000 / 1000 / 1000
+     - 1000 / 1000 / 1000 / 1000
    * - ff
      - -40 / 27 / 125 / 150
+     - 1000 / 1000 / 1000 / 1000
+     - 1000 / 1000 / 1000 / 1000
      - 1000 / 1000 / 1000 / 1000
      - 1000 / 1000 / 1000 / 1000
      - 1000 / 1000 / 1000 / 1000
@@ -53,14 +68,18 @@ figure meets the specification's limit.
      - -40 / 27 / 125 / 150
      - 1000 / 1000 / 1000 / 1000
      - 1000 / 1000 / 1000 / 1000
-     - 1000 / 838.6 / 1000 / 1000
+     - 1000 / 1000 / 1000 / 1000
+     - 1000 / 838.7 / 1000 / 1000
+     - 1000 / 1000 / 1000 / 1000
    * - fs
      - -40 / 27 / 125 / 150
      - 1000 / 1000 / 1000 / 1000
      - 1000 / 1000 / 1000 / 1000
      - 1000 / 1000 / 1000 / 1000
+     - 1000 / 1000 / 1000 / 1000
+     - 1000 / 1000 / 1000 / 1000
 
-At sf 27 C, P of prop_or_kp_x1 crosses VDD/2 after 838.6 µs, far above the
+At sf 27 C, P of prop_or_kp_x1 crosses VDD/2 after 838.7 µs, far above the
 10 µs limit but inside the window. It holds at 125 C and 150 C at the same corner.
 
 Planted faults

@@ -605,7 +605,10 @@ of about 7.4 fF at 1.2 V.
 
 Size a U driver as if it drove the pin capacitance of U plus 7.4 fF for each
 cell that can fire at once, and add its delay into that load to the Y rise
-delay of the Liberty arcs. A driver shared by a row of cells must be sized
+delay of the Liberty arcs. acla_dyn_x2 is the exception: its Liberty
+capacitance of U (10.4 fF at tt) is taken while the cell fires, so it
+already counts the charge of Y itself and of 1 fF of load, and only the
+inputs and wiring that Y drives remain to be added. A driver shared by a row of cells must be sized
 for the whole row, because a wave front can fire many of them within one
 step. The die gives each pixel's U its own kit and2 gate, enabled by EVAL, so
 that every driver serves one cell.

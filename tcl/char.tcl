@@ -129,6 +129,24 @@ proc ::tewa::char::setup {cell} {
     return $setup
 }
 
+# Levels of the other inputs while PIN ramps for its capacitance: the set-up's
+# capacitance entry for PIN, or the waiting state
+proc ::tewa::char::capacitance_side {setup pin} {
+    if {![dict exists $setup capacitance $pin]} {
+        return {}
+    }
+    set side [dict get $setup capacitance $pin]
+    if {[catch {dict size $side}]} {
+        return -code error "the capacitance state of $pin must pair inputs with 0 or 1, not '$side'"
+    }
+    dict for {name level} $side {
+        if {$name ni [dict get $setup inputs] || $name eq $pin || $level ni {0 1}} {
+            return -code error "the capacitance state of $pin must pair other inputs with 0 or 1, not '$name $level'"
+        }
+    }
+    return $side
+}
+
 # Output of an arc: its own, or the cell's only output
 proc ::tewa::char::arc_output {setup arc} {
     set outputs [dict get $setup output]
@@ -291,14 +309,16 @@ proc ::tewa::char::deck {cell setup corner temp netlist folder} {
         lappend lines "echo @tewa arc $arcNumber of [llength [dict get $setup arcs]] done"
     }
 
-    # Input capacitance runs, one ramp of each pin in the waiting state
+    # Input capacitance runs, one ramp of each pin in the waiting state, or with
+    # the other pins that the set-up gives for it
     lappend lines "reset"
     foreach name $outputs {
         lappend lines "alter CL$name = 1f"
     }
     foreach pin $inputs {
+        set side [capacitance_side $setup $pin]
         foreach name $inputs {
-            lappend lines "alter @V$name\[pwl\] = \[ [pwl [levels $setup $name {} $pin] $vdd [expr {0.1 / 0.6}]] \]"
+            lappend lines "alter @V$name\[pwl\] = \[ [pwl [levels $setup $name $side $pin] $vdd [expr {0.1 / 0.6}]] \]"
         }
         lappend lines "tran 0.5p [expr {$edge_time + 1.0}]n 0 5p" "wrdata c_$pin v($pin) i(V$pin)"
         dict set plan capacitance $pin c_$pin

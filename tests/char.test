@@ -456,6 +456,43 @@ test char-deck-1 {the deck reports each arc done, and the input capacitance runs
     lsearch -inline -all -glob $lines {echo @tewa*}
 } -result {{echo @tewa arc 1 of 8 done} {echo @tewa arc 2 of 8 done} {echo @tewa arc 3 of 8 done} {echo @tewa arc 4 of 8 done} {echo @tewa arc 5 of 8 done} {echo @tewa arc 6 of 8 done} {echo @tewa arc 7 of 8 done} {echo @tewa arc 8 of 8 done} {echo @tewa input capacitance done}}
 
+# Levels of the other pins in a capacitance run
+test char-capacitance-1 {a capacitance state holds its pins only while its own pin ramps} -body {
+    set folder [file join $::charScratch capacitance]
+    file delete -force $folder
+    file mkdir $folder
+    ::tewa::char::deck acla_dyn_x1 [dict replace $charSetup capacitance {U {M 1}}] [::tewa::corner tt] 27 x.spice $folder
+    set lines [split [charText [file join $folder deck.sp]] \n]
+    set runs [lrange $lines [lsearch -exact $lines {alter CLY = 1f}] end]
+    set result {}
+    foreach pin {U YN} {
+        set at [lsearch -exact $runs "wrdata c_$pin v($pin) i(V$pin)"]
+        set block [lrange $runs [expr {$at - 9}] [expr {$at - 2}]]
+        regexp {VM\[pwl\] = \[ (.*) \]} [lsearch -inline -glob $block {alter @VM*}] -> points
+        lappend result $pin [lindex $points end]
+    }
+    set result
+} -result {U 1.2 YN 0.0}
+
+test char-capacitance-2 {without a state the other pins wait while U ramps} -body {
+    set folder [file join $::charScratch capacitance]
+    file delete -force $folder
+    file mkdir $folder
+    ::tewa::char::deck acla_dyn_x1 $charSetup [::tewa::corner tt] 27 x.spice $folder
+    set lines [split [charText [file join $folder deck.sp]] \n]
+    set runs [lrange $lines [lsearch -exact $lines {alter CLY = 1f}] end]
+    set at [lsearch -exact $runs "wrdata c_U v(U) i(VU)"]
+    regexp {VM\[pwl\] = \[ (.*) \]} [lsearch -inline -glob [lrange $runs [expr {$at - 9}] $at] {alter @VM*}] -> points
+    lsort -unique [lmap {time value} $points {set value}]
+} -result 0.0
+
+test char-capacitance-3 {a state that names an unknown pin, the ramping pin or a level other than 0 or 1 is refused} -body {
+    lmap state {{U {Q 1}} {U {U 1}} {U {M 2}} {U {M}}} {
+        catch {::tewa::char::capacitance_side [dict replace $charSetup capacitance $state] U} message
+        set message
+    }
+} -result {{the capacitance state of U must pair other inputs with 0 or 1, not 'Q 1'} {the capacitance state of U must pair other inputs with 0 or 1, not 'U 1'} {the capacitance state of U must pair other inputs with 0 or 1, not 'M 2'} {the capacitance state of U must pair inputs with 0 or 1, not 'M'}}
+
 # Phase times of a cell over the defaults
 test char-phases-1 {a cell without phases takes the defaults} -body {
     ::tewa::char::phases {}

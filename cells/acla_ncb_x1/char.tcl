@@ -2,12 +2,14 @@
 
 # Y is the evaluation node itself. U is low whenever PRE_N is, because a
 # pull-down that conducts against Mpre leaves Y between the rails, so PRE_N adds
-# nothing to the function: the precharge only restores Y.
+# nothing to the function: the precharge only restores Y. The pull-down inputs
+# are measured with the foot on, which gives their gates a channel.
 dict create \
     inputs {U M YN YE YW YS PRE_N} \
     output Y \
     dynamic {Y foot} \
     nodeset {Y 1 hold 0} \
+    capacitance {M {U 1} YN {U 1} YE {U 1} YW {U 1} YS {U 1}} \
     function {!(U & (M | YN | YE | YW | YS))} \
     precharge {PRE_N 0} \
     evaluate {PRE_N 1} \

@@ -110,21 +110,23 @@ sg13g2_nor2_1 on YW and YS, sg13g2_inv_1 on U and sg13g2_a21oi_1, which
 computes Y = U & (M | YN | YE | YW | YS). The table compares it with the two
 array cells at tt 27 C.
 
-| Figure | acla_dyn_x1 | acla_dir_x1 | kit pixel | Run |
-|---|---|---|---|---|
-| area (µm²) | 25.40 | 25.40 | 30.85 | cell boundary; the kit Liberty's areas |
-| step in a line of eight (ps) | 136.9 | 265.4 | 199.3 | bench `step_delay` |
-| step over the kit line's | 0.687 | 1.331 | 1 | bench `step_delay` |
-| step along row 8 of the extracted acla_array16 (ps) | 165.0 | | | bench `step_array` |
-| YW to Y at 96.6 ps and 23.4 fF (ps) | 232 | 413 | 343 | typical Liberty (kit: nor2_1 A to Y falling, then a21oi_1 A2 to Y rising) |
-| internal energy of a firing (fJ) | 3.3 | 6.5 | 6.6 | typical Liberty, YW to Y at the same point |
-| leakage (pW) | 63 | 55 | 355 | typical Liberty, mean over its states |
-| retention | at least 1 ms | at least 1 ms | static | `tewa retain` at every corner, -40 to 150 C |
+| Figure | acla_dyn_x1 | acla_dyn_x2 | acla_dir_x1 | acla_ncb_x1 | acla_pcb_x1 | kit pixel | Run |
+|---|---|---|---|---|---|---|---|
+| area (µm²) | 25.40 | 25.40 | 25.40 | 25.40 | 25.40 | 30.85 | cell boundary; the kit Liberty's areas |
+| step in a line of eight (ps) | 136.9 | 119.3 | 265.4 | 162.0 (pair) | 162.0 (pair) | 199.3 | bench `step_delay` |
+| step over the kit line's | 0.687 | 0.599 | 1.331 | 0.812 (pair) | 0.812 (pair) | 1 | bench `step_delay` |
+| step along row 8 of the extracted acla_array16 (ps) | 165.0 | | | | | | bench `step_array` |
+| YW to Y at 96.6 ps and 23.4 fF (ps) | 232 | 192 | 413 | 255 (Y falls) | 317 | 343 | typical Liberty (kit: nor2_1 A to Y falling, then a21oi_1 A2 to Y rising) |
+| internal energy of a firing (fJ) | 3.3 | 2.0 | 6.5 | 7.7 | 18.2 | 6.6 | typical Liberty, YW to Y at the same point |
+| leakage (pW) | 63 | 156 | 55 | 47 | 111 | 355 | typical Liberty, mean over its states |
+| retention | at least 1 ms | at least 1 ms | at least 1 ms | at least 1 ms (pair) | at least 1 ms (pair) | static | `tewa retain` at every corner, -40 to 150 C |
 
 The step figures come from `signoff sim signoff/tewa.toml step_delay
---corner tt --at temp=27`, which runs the three lines side by side in one
+--corner tt --at temp=27`, which runs the five lines side by side in one
 ngspice deck on extracted netlists, each Y loaded by its neighbours and
-2.5 fF of wiring. At the other corners acla_dyn_x1 steps in 0.66 to 0.77
+2.5 fF of wiring. The checkerboard line alternates acla_ncb_x1 and
+acla_pcb_x1, so its step is the mean of one n-type and one p-type firing,
+and the idle cells that load it are of the other type. At the other corners acla_dyn_x1 steps in 0.66 to 0.77
 times the kit line's step (88 ps at ff -40 C, 247 ps at ss 125 C), and every
 line reaches its last cell at all five corners at -40, 27 and 125 C. The
 internal energy of the array cells counts only what VDD delivers, while the
@@ -143,6 +145,13 @@ kit line, a ratio of 0.72. signoff's row `step_array_reach` requires the
 wave to reach the last cell of the row at every corner.
 acla_dir_x1 is slower than the kit pixel, because each
 neighbour pull-down is a series pair and its Mx has three fingers.
+acla_dyn_x2 steps 13 % faster than acla_dyn_x1 in the same line, at 2.5
+times its leakage. The checkerboard pair is slower than acla_dyn_x1 although
+each step is one gate: the n-type Y drives four pmos gates of 0.60 µm, and
+every firing waits for the inverter to release the keeper (design review,
+Sizing of the checkerboard pair). The internal energy of acla_pcb_x1 counts
+VDD's charge of its inner nodes and the keeper's crowbar current, but not
+the load, which it charges from VDD.
 
 ## Tools
 
@@ -381,10 +390,14 @@ The energy per cell misses the specification's stretch goal of 20 fJ.
 
 `make block` places and routes `block/tewa_block.v` with OpenROAD-flow-scripts
 on the ihp-sg13g2 platform and copies the result to `build/block/6_final.odb`
-and `6_final.gds`, which signoff's routed check reads. The block holds a
-4 x 4 array of acla_dyn_x1 with a fifth row of acla_dir_x1, a line of four
-prop_or_kp_x1 and a prch_drv_x4 on each precharge line, and every cell input
-comes from a kit flip-flop of one load chain. The nets that the TEWA cells
+and `6_final.gds`, which signoff's routed check reads. The block holds an
+array of four columns with three rows of acla_dyn_x1, a row of acla_dyn_x2
+and a row of acla_dir_x1, a 2 x 4 checkerboard patch of acla_ncb_x1 and
+acla_pcb_x1, a line of four prop_or_kp_x1 and a prch_drv_x4 on each
+precharge line, and every cell input comes from a kit flip-flop of one load
+chain. The p-type cells of the patch take U and M from the inverted outputs
+of their flip-flops, and the patch's border reads as a waiting neighbour: 0
+beside an n-type cell and 1 beside a p-type cell. The nets that the TEWA cells
 drive are kept out of buffering until detailed routing, so the neighbour
 links are routed as written. `make check` runs the flow alongside
 characterisation, with the committed LEF and Liberty views.
