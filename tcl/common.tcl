@@ -192,20 +192,17 @@ proc ::tewa::publish_views {folder views command} {
 }
 
 # Run a gnuplot SCRIPT in its own folder and check that it wrote PNG; PREFIX starts each
-# error message, and the script and the plot are named as SHOWN gives them
-proc ::tewa::gnuplot {script png {prefix {}} {shown {}}} {
-    if {$shown eq {}} {
-        set shown [list apply {{file} {return $file}}]
-    }
+# error message
+proc ::tewa::gnuplot {script png {prefix {}}} {
     set here [pwd]
     cd [file dirname $script]
     set status [catch {exec gnuplot [file tail $script] 2>@1} message]
     cd $here
     if {$status} {
-        return -code error "${prefix}gnuplot failed on [{*}$shown $script]: $message"
+        return -code error "${prefix}gnuplot failed on [shown $script]: $message"
     }
     if {![file isfile $png]} {
-        return -code error "${prefix}gnuplot wrote no [{*}$shown $png]"
+        return -code error "${prefix}gnuplot wrote no [shown $png]"
     }
 }
 

@@ -630,6 +630,6 @@ proc ::tewa::rcarray::plot {folder map title} {
     set handle [open [file join $folder contours.gp] w]
     puts $handle [join $lines \n]
     close $handle
-    ::tewa::gnuplot [file join $folder contours.gp] [file join $folder contours.png] "rcarray: " ::tewa::shown
+    ::tewa::gnuplot [file join $folder contours.gp] [file join $folder contours.png] "rcarray: "
     return [file join $folder contours.png]
 }

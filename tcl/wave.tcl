@@ -503,7 +503,7 @@ proc ::tewa::arrival::plot {folder result image markers title} {
     set handle [open [file join $folder arrival.gp] w]
     puts $handle [join $lines \n]
     close $handle
-    ::tewa::gnuplot [file join $folder arrival.gp] [file join $folder arrival.png] "wave: " ::tewa::shown
+    ::tewa::gnuplot [file join $folder arrival.gp] [file join $folder arrival.png] "wave: "
 }
 
 # Read an arrival table that tewa wave wrote: a list of rows of arrival times in ns, {} where none
