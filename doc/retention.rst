@@ -5,11 +5,14 @@ A waiting cell must keep its precharged state until the wave arrives, however
 long the array waits and however hot it is. acla_dyn_x1 and acla_dir_x1 hold
 x with a weak keeper of two series pmos (gates on Y) and Y with Mxn (gate on
 x), so a waiting cell is driven on both nodes and holds without a time limit.
-prop_or_kp_x1 holds its NOR node with the keeper M8, and its P node is held
-low by M6 (3.12 µm) against M7 (0.15 µm). acla_dyn_x2 has the holders of
-acla_dyn_x1 at the same widths. Each cell of the checkerboard pair holds its
-only evaluation node, Y, with a weak keeper of two series devices whose gates
-an inverter drives from Y, so the keeper conducts while Y waits.
+prop_or_kp_x1 holds its NOR node with the keeper M8. During evaluation
+nothing drives its P node low: P is held only by the off current of M6
+(3.12 µm) against that of M7 (0.15 µm), with the gate leakage of the inputs
+that P drives, a balance of leakage currents that local mismatch moves.
+acla_dyn_x2 has the holders of acla_dyn_x1 at the same widths. Each cell of
+the checkerboard pair holds its only evaluation node, Y, with a weak keeper
+of two series devices whose gates an inverter drives from Y, so the keeper
+conducts while Y waits.
 
 The bench ``retention`` holds acla_dyn_x1, acla_dyn_x2, acla_dir_x1 and
 prop_or_kp_x1 in their worst waiting state: evaluation after a precharge, U
@@ -31,7 +34,11 @@ Measured figures
 
 The table was made by ``tewa retain -temps {-40 27 125 150}`` on the
 extracted cells as committed (µs). Every figure meets the specification's
-limit.
+limit. The figures are for devices without mismatch, because the bench runs
+the kit's corner models only. With local mismatch prop_or_kp_x1 has been
+seen to fire falsely within the 10 µs limit at sf and ff at 125 C, since its
+P rests on the balance of the off currents of M6 and M7 (above), in a run
+with the kit's mismatch models that no bench of the project repeats.
 
 .. list-table::
    :header-rows: 1

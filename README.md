@@ -47,6 +47,10 @@ gives every pixel's U its own kit gate for this reason
 prch_drv_x4 makes that order from one input. DIS follows PRE, PRE_N falls
 only once DIS is high, and PRE_N rises before DIS falls. It is an inverter
 and two cross-coupled NAND2 gates with the drive of the kit's x4 cells.
+Its Liberty arcs are taken with the other output unloaded (1 aF). The PRE_N
+fall waits for DIS to rise and the DIS fall waits for PRE_N to rise, so both
+edges take longer as the other output's load grows, which STA on these
+tables does not see.
 
 | Port | Direction | Function |
 |---|---|---|
@@ -107,31 +111,40 @@ prch_drv_x4 (21 sites) and prop_or_kp_x1 (14 sites) are row cells.
 
 The kit's static equivalent of one pixel is sg13g2_nor3_1 on M, YN and YE,
 sg13g2_nor2_1 on YW and YS, sg13g2_inv_1 on U and sg13g2_a21oi_1, which
-computes Y = U & (M | YN | YE | YW | YS). The table compares it with the two
+computes Y = U & (M | YN | YE | YW | YS). The table compares it with the
 array cells at tt 27 C.
 
 | Figure | acla_dyn_x1 | acla_dyn_x2 | acla_dir_x1 | acla_ncb_x1 | acla_pcb_x1 | kit pixel | Run |
 |---|---|---|---|---|---|---|---|
 | area (µm²) | 25.40 | 25.40 | 25.40 | 25.40 | 25.40 | 30.85 | cell boundary; the kit Liberty's areas |
-| step in a line of eight (ps) | 136.9 | 119.3 | 265.4 | 162.0 (pair) | 162.0 (pair) | 199.3 | bench `step_delay` |
+| step in a line of eight (ps) | 136.9 | 119.3 | 265.4 | 162.0 (pair) | 162.0 (pair) | 199.3 | bench `step_delay`, kit cells extracted from the kit's layouts |
 | step over the kit line's | 0.687 | 0.599 | 1.331 | 0.812 (pair) | 0.812 (pair) | 1 | bench `step_delay` |
 | step along row 8 of the extracted acla_array16 (ps) | 165.0 | | | | | | bench `step_array` |
 | YW to Y at 96.6 ps and 23.4 fF (ps) | 232 | 192 | 413 | 255 (Y falls) | 317 | 343 | typical Liberty (kit: nor2_1 A to Y falling, then a21oi_1 A2 to Y rising) |
 | internal energy of a firing (fJ) | 3.3 | 2.0 | 6.5 | 7.7 | 18.2 | 6.6 | typical Liberty, YW to Y at the same point |
 | leakage (pW) | 63 | 156 | 55 | 47 | 111 | 355 | typical Liberty, mean over its states |
-| retention | at least 1 ms | at least 1 ms | at least 1 ms | at least 1 ms (pair) | at least 1 ms (pair) | static | `tewa retain` at every corner, -40 to 150 C |
+| retention | at least 1 ms | at least 1 ms | at least 1 ms | at least 1 ms (pair) | at least 1 ms (pair) | static | `tewa retain` at every corner, -40 to 150 C, on devices without mismatch (Retention) |
 
 The step figures come from `signoff sim signoff/tewa.toml step_delay
 --corner tt --at temp=27`, which runs the five lines side by side in one
 ngspice deck on extracted netlists, each Y loaded by its neighbours and
 2.5 fF of wiring. The checkerboard line alternates acla_ncb_x1 and
 acla_pcb_x1, so its step is the mean of one n-type and one p-type firing,
-and the idle cells that load it are of the other type. At the other corners acla_dyn_x1 steps in 0.66 to 0.77
-times the kit line's step (88 ps at ff -40 C, 247 ps at ss 125 C), and every
-line reaches its last cell at all five corners at -40, 27 and 125 C. The
-internal energy of the array cells counts only what VDD delivers, while the
-charge of Y and its load comes from U, so the two energy figures are not
-alike and the energy bench of the 8 x 8 array is the fair comparison.
+and the idle cells that load it are of the other type. signoff gives the
+deck the kit's cells as Magic extracts them from the kit's layouts, with
+shared source and drain areas and each cell's own wiring, as it does the
+library's cells. The kit's published SPICE netlists give every source and
+drain a whole contacted area and have no wiring; with them in place of the
+four extracted kit cells, the same deck gives the kit line a step of
+236.2 ps at tt 27 C (one run of the deck that signoff wrote), so the
+extracted kit line is the like-for-like comparison. Run at each corner with
+`--at temp=-40,27,125`, acla_dyn_x1 steps in 0.62 (fs -40 C) to 0.83
+(sf 125 C) times the kit line's step, from 88 ps at ff -40 C to 247 ps at
+ss 125 C, and every line reaches its last cell at all five corners at -40,
+27 and 125 C. The internal energy of the array cells counts only what VDD
+delivers, while the charge of Y and its load comes from U, so the two energy
+figures are not alike and the energy bench of the 8 x 8 array is the fair
+comparison.
 The drawn arrays carry more wiring than that estimate: a Y of acla_array16
 has about 6.8 fF of wiring beyond the cell's own (specification, Compact
 arrays). `signoff sim signoff/tewa.toml step_array --corner tt` fires row 8
@@ -141,7 +154,8 @@ solver options of `tewa wave`, which take 1.7 minutes where ngspice's
 defaults took 8.7 minutes and gave 163.0 ps. The line bench with 6.8 fF of
 wiring on each Y (`signoff sim signoff/tewa.toml step_delay --corner tt
 --at cwire=6.8e-15`) gives 167.6 ps for acla_dyn_x1 and 233.1 ps for the
-kit line, a ratio of 0.72. signoff's row `step_array_reach` requires the
+kit line, a ratio of 0.72 (270.2 ps for the kit line with the published
+netlists). signoff's row `step_array_reach` requires the
 wave to reach the last cell of the row at every corner.
 acla_dir_x1 is slower than the kit pixel, because each
 neighbour pull-down is a series pair and its Mx has three fingers.
@@ -333,7 +347,10 @@ the marker stops the run, because that is how an unpowered array shows.
 | fs 125 C | 177.3 | 306.5 | 1.372 | 1.84 |
 
 The table comes from `tclsh bench/gamma_cell.tcl -netlist
-build/extracted/acla_array16.spice -corner C`, about 3 minutes a corner. At
+build/extracted/acla_array16.spice -corner C`, about 3 minutes a corner.
+The table is for ideal sources on U and the marker. A kit gate on each U, as
+on the die, lengthens both steps and lowers p; no bench of the project
+measures that case. At
 27 C gamma is 1.366 to 1.461 at all five corners. The line's step from cell
 2 to cell 6 is 165.8 ps, against 165.0 ps from the bench `step_array`, and
 on the extracted acla_array8 the same images give gamma 1.416. The contours
