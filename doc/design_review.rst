@@ -21,7 +21,7 @@ An independent review of the TEWA plan found the faults below by working through
      - At 125 C the ratio of pmos to nmos off current moves far more between the skewed corners sf and fs than between tt, ss and ff. A cell whose floating nodes are balanced at ff therefore fires on Y at sf and on x at fs.
      - High
      - Corners sf and fs are added at 1.2 V and 125 C, without Liberty, and retention is judged at all five corners.
-     - The retention rows run at all five corners. prop_or_kp_x1 failed at sf 125 C until M7 was narrowed to 0.15 um, and now holds everywhere on the corner models, without mismatch. With local mismatch its P has been seen to fire falsely within the 10 µs limit at sf and ff at 125 C (Retention, Measured figures).
+     - The retention rows run at all five corners. prop_or_kp_x1 failed at sf 125 C until M7 was narrowed to 0.15 um, and now holds everywhere on the corner models, without mismatch; with local mismatch it has been seen to fire falsely (Retention, Measured figures).
    * - R3
      - Iterated as written, equation (1) never settles on a 1 x 3 object marked in the middle, which goes 010, 101, 010 and so on. It also lets a marker on a pixel with u = 0 seed its neighbours, which the cell cannot do.
      - High

@@ -35,10 +35,10 @@ Measured figures
 The table was made by ``tewa retain -temps {-40 27 125 150}`` on the
 extracted cells as committed (µs). Every figure meets the specification's
 limit. The figures are for devices without mismatch, because the bench runs
-the kit's corner models only. With local mismatch prop_or_kp_x1 has been
-seen to fire falsely within the 10 µs limit at sf and ff at 125 C, since its
-P rests on the balance of the off currents of M6 and M7 (above), in a run
-with the kit's mismatch models that no bench of the project repeats.
+the kit's corner models only. With local mismatch, which moves the balance
+that holds P (above), prop_or_kp_x1 has been seen to fire falsely within the
+10 µs limit at sf and ff at 125 C, in a run with the kit's mismatch models
+that no bench of the project repeats.
 
 .. list-table::
    :header-rows: 1

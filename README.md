@@ -350,8 +350,7 @@ The table comes from `tclsh bench/gamma_cell.tcl -netlist
 build/extracted/acla_array16.spice -corner C`, about 3 minutes a corner.
 The table is for ideal sources on U and the marker. A kit gate on each U, as
 on the die, lengthens both steps and lowers p; no bench of the project
-measures that case. At
-27 C gamma is 1.366 to 1.461 at all five corners. The line's step from cell
+measures that case. At 27 C gamma is 1.366 to 1.461 at all five corners. The line's step from cell
 2 to cell 6 is 165.8 ps, against 165.0 ps from the bench `step_array`, and
 on the extracted acla_array8 the same images give gamma 1.416. The contours
 of the cell lie close to the Euclidean norm (p = 2) at every corner, while
